@@ -1,0 +1,13 @@
+* Samrix switching pair with poly loads
+.subckt samrix_swpair cs lop_g lon_g ifp_i ifn_i vdd vss
+
+* switches
+XM2 ifp_i lop_g cs vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd=45.8 ps=51.2 $ Vgs near 1 V at the full 2.2 mA, keeps cs above 0.7 V
+XM3 ifn_i lon_g cs vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd=45.8 ps=51.2 $ Vgs near 1 V at the full 2.2 mA, keeps cs above 0.7 V
+
+* loads
+XRLp vdd ifp_i vss sky130_fd_pr__res_high_po_5p73 L=5.0 $ 355 ohm, 0.68 V forced drop at 1.9 mA
+XRLn vdd ifn_i vss sky130_fd_pr__res_high_po_5p73 L=5.0 $ 355 ohm, 0.68 V forced drop at 1.9 mA
+XCLp ifp_i vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 $ 1 pF holds the drop near its average
+XCLn ifn_i vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 $ 1 pF holds the drop near its average
+.ends samrix_swpair
