@@ -2,13 +2,10 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.getcwd())
-from model.measure import db20, read_table, spice_number, tone  # noqa: E402
+from model.measure import db20, drain_margin, read_table, spice_number, tone  # noqa: E402
 
 F_IF = 10e6
-STEERED_V = 0.3
 
 
 def main():
@@ -25,13 +22,8 @@ def main():
     print(f"pin_mv = {1e3 * rf_amp:.4f}")
     print(f"gain_db = {db20(if_amp / rf_amp):.3f}")
 
-    # Drain margin of whichever switch has the higher gate, while the pair is steered
-    on_p = wave["lop_g"] > wave["lon_g"]
-    vds = np.where(on_p, wave["ifp_i"], wave["ifn_i"]) - wave["cs"]
-    steered = abs(wave["lop_g"] - wave["lon_g"]) > STEERED_V
-    if steered.sum() < 100:
-        raise SystemExit("gain_post: the LO never steers the pair fully")
-    margin = (vds - wave["vdsat"])[steered].min()
+    margin = drain_margin(wave["lop_g"], wave["lon_g"], wave["ifp_i"], wave["ifn_i"],
+                          wave["cs"], wave["vdsat"])
     print(f"drain_margin_mv = {1e3 * margin:.1f}")
 
 

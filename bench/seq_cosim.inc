@@ -1,4 +1,5 @@
 * samrix_seq co-simulated in Icarus, with kit buffers on every output
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .subckt samrix_seq_dig test_en test_clk comp_out force_p force_n bleed_off sel_node sel_win comp_clk test_sdo vdd vss
 

@@ -194,6 +194,22 @@ def iip3(levels):
     }
 
 
+def drain_margin(gate_p, gate_n, drain_p, drain_n, source, vdsat, steered_v=0.3, least=100):
+    """Least Vds - Vdsat of the switch with the higher gate while the pair is steered."""
+    gate_p, gate_n, drain_p, drain_n, source, vdsat = (
+        _series(name, values) for name, values in
+        (("gate_p", gate_p), ("gate_n", gate_n), ("drain_p", drain_p),
+         ("drain_n", drain_n), ("source", source), ("vdsat", vdsat)))
+    if len({len(gate_p), len(gate_n), len(drain_p), len(drain_n), len(source), len(vdsat)}) != 1:
+        raise MeasureError("drain margin needs waveforms of equal length")
+    on_p = gate_p > gate_n
+    vds = np.where(on_p, drain_p, drain_n) - source
+    steered = np.abs(gate_p - gate_n) > steered_v
+    if steered.sum() < least:
+        raise MeasureError(f"the pair is steered in {steered.sum()} points, need {least}")
+    return float((vds - vdsat)[steered].min())
+
+
 def crossing_share(slope_v_per_s, steer_v, f_lo):
     slope = _positive("slope_v_per_s", slope_v_per_s)
     steer = _positive("steer_v", steer_v)

@@ -38,8 +38,8 @@ XCw gw vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ matches XCn
 
 * strongarm input pair and tail
 XMtail tail clkd vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=0.87 pd=6.58 ps=9.87 $ keeps the tail drop small at 0.76 V common mode
-XMin1 dn gn tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=0.87 pd=6.58 ps=9.87 $ L 0.5 for lower Vth and offset, about 12 fF gate
-XMin2 dw gw tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=0.87 pd=6.58 ps=9.87 $ matches XMin1
+XMin1 dn gn tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=0.87 pd=6.58 ps=9.87 $ low Vt, so a 0.76 V window at ss_cold still has overdrive
+XMin2 dw gw tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=0.87 pd=6.58 ps=9.87 $ matches XMin1
 
 * regenerative latch
 XMln1 on ow dn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration, half the input pair

@@ -1,0 +1,20 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and the fix that went in.
+The figures come from `signoff sim signoff/samrix.toml BENCH --corner ...` runs on the schematic.
+
+## Switching pair starved of headroom
+
+With 20 um switches the on switch needed so much Vgs at the full switch current that `cs` sat at 0.62 V at tt, which left Mn1 close to triode. The switches were widened to 40 um (8 fingers), which lifts `cs` above 0.7 V. The gain bench prints the on switch's drain margin at every corner so that this shows up at once if it comes back.
+
+## Padding at gmd on the edge of the transfer peak
+
+The current transfer of the series C1-L-C2 network peaks sharply with the padding at `gmd`. A padding value at the peak lost gain once MIM moved by +11.5 %, because the peak then fell below the band. The padding is now 0.17 pF (9 um by 9 um), just below the peak, so the +11.5 % case stays on the flat side.
+
+## Constant-gm bias current too high
+
+The first source resistor of the constant-gm cell was too short, and the loop settled at about 70 uA per branch, which would have put the bias block over its 0.4 mA budget. A 12 um long res_high_po_1p41 sets about 35 uA at tt. The startup bench reads 0.20 to 0.31 mA for the whole block over the four corners.
+
+## Comparator slow at the low window at ss_cold
+
+The comp bench first failed at ss_cold (1.71 V, -40 C). Near `vwin_lo` (0.76 V there) the regular-Vt input pair had almost no overdrive, so a 5 mV input took 6 ns to resolve and a node at 0.2 V against the low window took 10 ns, past the 5 ns budget. The input pair now uses `nfet_01v8_lvt`, and the same bench resolves every case within 2.6 ns at ss_cold.
