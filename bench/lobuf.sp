@@ -29,16 +29,19 @@ Rfn fn_s force_n 1k
 Xdut lop lon lop_g lon_g force_p force_n vbcml vdd_buf 0 samrix_lobuf
 
 * switching pair load
-XSp ifp lop_g cs 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XSn ifn lon_g cs 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XSp ifp lop_g cs 0 sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd=45.8 ps=51.2
+XSn ifn lon_g cs 0 sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd=45.8 ps=51.2
 Rlp sw_supply ifp 370
 Rln sw_supply ifn 370
 Isw cs 0 1.9m
 
+* swing loop disturbance, 20 uA pulled from the replica load at 45 ns
+Ikick xdut.rep 0 PULSE(0 20u 45n 1n 1n 1u 2u)
+
 .control
 set num_threads=1
-save v(lop_g) v(lon_g) i(vdd_buf)
-tran 5p 40n 0 5p
+save v(lop_g) v(lon_g) i(vdd_buf) v(xdut.rep)
+tran 5p 80n 0 5p
 
 let tp = 1/2.43e9
 let vd = v(lop_g) - v(lon_g)
@@ -166,6 +169,25 @@ end
 if nforced = 3
   let ripple_mv = 1000*ripple
   echo "ripple_mv = $&ripple_mv"
+end
+
+* swing loop step, overshoot of the recovery past its final value
+let rstart = -1
+let rmin = -1
+let rfinal = -1
+meas tran rstart avg v(xdut.rep) from=43n to=45n
+meas tran rmin min v(xdut.rep) from=45n to=80n
+meas tran rfinal avg v(xdut.rep) from=75n to=80n
+let rhalf = (rmin + rfinal)/2
+let trec = -1
+meas tran trec when v(xdut.rep)=$&rhalf rise=1 td=45n
+let rmax = -1
+meas tran rmax max v(xdut.rep) from=$&trec to=80n
+if rstart > 0 & rmin > 0 & rfinal > 0 & trec > 0
+  let dip_mv = 1000*(rstart - rmin)
+  let loop_overshoot_pct = 100*(rmax - rfinal)/(rfinal - rmin)
+  echo "loop_dip_mv = $&dip_mv"
+  echo "loop_overshoot_pct = $&loop_overshoot_pct"
 end
 .endc
 

@@ -74,12 +74,12 @@ XRb13 refb12 vss vss sky130_fd_pr__res_high_po_0p35 L=4 $ divider unit
 * swing loop
 * The loop sets the tail current to the reference drop over the replica load, so the swing
 * follows VDD and the resistor ratio instead of the bias current.
-XM17 ota_d ref ota_t vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 50 uA each side, wide for a low Vgs
+XM17 ota_d ref ota_t vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 25 uA each side, wide for a low Vgs
 XM18 g rep ota_t vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as XM17, replica on the inverting side
 XM19 ota_d ota_d vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ mirror load, wide so XM17 keeps its drain headroom
 XM20 g ota_d vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as XM19
-XM21 ota_t vbcml vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 of the bias diode, 100 uA
-XC1 g vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF dominant pole, well below the vctl pole near 0.4 GHz
+XM21 ota_t vbcml vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the bias diode, 50 uA, lower gm for phase margin
+XC1 g vdd sky130_fd_pr__cap_mim_m3_1 W=38 L=38 $ 3 pF dominant pole, crossover well below the vctl pole near 0.2 GHz
 XM16 vctl g vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 160 uA, short so g stays near 0.9 V
 XM15 vctl vctl vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ diode, one tail unit, keeps vctl low impedance
 

@@ -18,3 +18,7 @@ The first source resistor of the constant-gm cell was too short, and the loop se
 ## Comparator slow at the low window at ss_cold
 
 The comp bench first failed at ss_cold (1.71 V, -40 C). Near `vwin_lo` (0.76 V there) the regular-Vt input pair had almost no overdrive, so a 5 mV input took 6 ns to resolve and a node at 0.2 V against the low window took 10 ns, past the 5 ns budget. The input pair now uses `nfet_01v8_lvt`, and the same bench resolves every case within 2.6 ns at ss_cold.
+
+## LO buffer swing loop ringing
+
+A 20 uA step pulled from the replica load (lobuf bench, tt) rang at about 290 MHz with a decay of roughly 0.55 per half cycle, which is a phase margin near 20 degrees. The loop's crossover was close to the pole at `vctl`, where the gates of three large tail devices hang on a diode. The dominant capacitor at the error amplifier output went from 1 pF to 3 pF and the amplifier's tail from 100 uA to 50 uA. The same step now overshoots its final value by 1 % to 8 % over the four corners, and the forced-state ripple at the switch gates fell from 100 mV to 10 to 25 mV.
