@@ -68,8 +68,8 @@ def noise_figure(f_rf, densities, d_share, g_c):
 
 # Crossing share inputs
 
-def steering_range(vd, share, steered=0.9):
-    """Width in gate voltage between the points where each switch carries `steered` of the current.
+def steering_window(vd, share, steered=0.9):
+    """Gate voltages at which the ifp_i switch carries 1 - steered and steered of the current.
 
     share is the ifp_i switch's part of the current and must rise with vd.
     """
@@ -95,7 +95,7 @@ def steering_range(vd, share, steered=0.9):
         index = int(np.argmax(above))
         fraction = (level - share[index - 1]) / (share[index] - share[index - 1])
         edges.append(vd[index - 1] + fraction * (vd[index] - vd[index - 1]))
-    return edges[1] - edges[0]
+    return edges[0], edges[1]
 
 
 def _crossings(t, v, level):
