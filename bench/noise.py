@@ -5,7 +5,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from model import noise  # noqa: E402
@@ -24,8 +23,8 @@ RF_STOPS = ["0", "vdd", "bleed_off", "xip.cs", "xip.lop_g", "xip.lon_g", "xip.if
 SOURCE = "rrf"
 LOADS = ["xip.ifp_i", "xip.ifn_i"]
 
-FAILURES = re.compile(r"\berror\b|aborted|timestep too small|transient op|stepping failed|singular",
-                      re.IGNORECASE)
+FAILURES = re.compile(r"\berror\b|aborted|doanalyses|without convergence|timestep too small|transient op"
+                      r"|stepping failed|singular", re.IGNORECASE)
 
 
 COMMON = """\
@@ -50,7 +49,7 @@ Rsn low sel_node 1k
 Rsw low sel_win 1k
 Rck low comp_clk 1k
 Vwh whi_s 0 {{vdd-0.25}}
-Vwl wlo_s 0 {{vdd-0.95}}
+Vwl wlo_s 0 {{vdd-0.98}}
 Rwh whi_s vwin_hi 1k
 Rwl wlo_s vwin_lo 1k
 

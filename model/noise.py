@@ -41,7 +41,10 @@ def rf_noise_factor(source, others):
 
 def state_weights(d_share):
     """Each switch fully on for (1 - D)/2 of the LO period, the crossing for D."""
-    d = float(d_share)
+    try:
+        d = float(d_share)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"crossing share is not a number: {d_share!r}") from error
     if not 0 < d < 1:
         raise MeasureError(f"crossing share {d} is outside (0, 1)")
     return {"force_p": (1 - d) / 2, "force_n": (1 - d) / 2, "cross": d}
@@ -174,13 +177,13 @@ def read_raw(path):
 
 
 def read_listing(text):
-    """Devices and the nets they touch, from ngspice's expanded listing."""
+    """Devices and the nets they touch, from ngspice's expanded listing (card 1 is the title)."""
     devices = {}
     for line in text.splitlines():
-        match = re.match(r"\s*\d+\s*:\s*(\S.*)$", line)
-        if not match:
+        match = re.match(r"\s*(\d+)\s*:\s*(\S.*)$", line)
+        if not match or match.group(1) == "1":
             continue
-        fields = match.group(1).split()
+        fields = match.group(2).split()
         name = fields[0].lower()
         terminals = TERMINALS.get(name[0])
         if terminals is None or name.startswith("."):

@@ -1,0 +1,263 @@
+import math
+
+import numpy as np
+import pytest
+
+from model.measure import MeasureError
+from model.noise import (
+    device_noise,
+    gate_slope,
+    noise_figure,
+    read_listing,
+    read_raw,
+    rf_group,
+    rf_noise_factor,
+    source_density,
+    state_weights,
+    steering_window,
+)
+
+# 4 k T0 Rs at 290 K and 50 ohm
+SOURCE = 8.0077642e-19
+
+
+def test_source_density():
+    assert source_density() == pytest.approx(SOURCE, rel=1e-7)
+
+
+# F_RF
+
+def test_rf_noise_factor_known_answer():
+    assert rf_noise_factor(2e-18, [1e-18, 2e-18]) == pytest.approx(2.5)
+    assert rf_noise_factor(2e-18, []) == pytest.approx(1.0)
+
+
+def test_rf_noise_factor_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        rf_noise_factor(0.0, [1e-18])
+    with pytest.raises(MeasureError):
+        rf_noise_factor(1e-18, [-1e-18])
+    with pytest.raises(MeasureError):
+        rf_noise_factor("n/a", [1e-18])
+
+
+# weights and the equation
+
+def test_state_weights():
+    weights = state_weights(0.2)
+    assert weights == pytest.approx({"force_p": 0.4, "force_n": 0.4, "cross": 0.2})
+    for bad in (0.0, 1.0, -0.1, float("nan"), "garbled"):
+        with pytest.raises(MeasureError):
+            state_weights(bad)
+
+
+def test_quiet_network_leaves_the_switching_loss():
+    # (pi/2)^2 = 2.4674, so 3.9224 dB
+    nf_db, terms = noise_figure(1.0, {"force_p": 0, "force_n": 0, "cross": 0}, 0.2, 4.0)
+    assert nf_db == pytest.approx(3.92234, abs=1e-4)
+    assert terms == {"force_p": 0, "force_n": 0, "cross": 0}
+
+
+def test_gain_scales_the_network_terms():
+    # crossing term 0.2 * 80 S / (16 S) = 1, so F = 3.4674 (5.400 dB); twice the gain gives 0.25
+    densities = {"force_p": 0, "force_n": 0, "cross": 80 * SOURCE}
+    nf_db, terms = noise_figure(1.0, densities, 0.2, 4.0)
+    assert terms["cross"] == pytest.approx(1.0, rel=1e-6)
+    assert nf_db == pytest.approx(10 * math.log10(math.pi**2 / 4 + 1), abs=1e-4)
+    nf_db, terms = noise_figure(1.0, densities, 0.2, 8.0)
+    assert terms["cross"] == pytest.approx(0.25, rel=1e-6)
+    assert nf_db == pytest.approx(10 * math.log10(math.pi**2 / 4 + 0.25), abs=1e-4)
+
+
+def test_weights_follow_their_states():
+    # force states carry 0.4 each and the crossing 0.2, in either assignment
+    quiet_cross = {"force_p": 10 * SOURCE, "force_n": 0, "cross": 0}
+    loud_cross = {"force_p": 0, "force_n": 0, "cross": 10 * SOURCE}
+    _, terms = noise_figure(2.0, quiet_cross, 0.2, 1.0)
+    assert terms["force_p"] == pytest.approx(4.0, rel=1e-6)
+    _, terms = noise_figure(2.0, loud_cross, 0.2, 1.0)
+    assert terms["cross"] == pytest.approx(2.0, rel=1e-6)
+    assert noise_figure(2.0, quiet_cross, 0.2, 1.0)[0] == pytest.approx(
+        10 * math.log10(math.pi**2 / 2 + 4.0), abs=1e-4)
+
+
+def test_equation_rejects_bad_input():
+    good = {"force_p": 1e-18, "force_n": 1e-18, "cross": 1e-18}
+    with pytest.raises(MeasureError):
+        noise_figure(1.0, {"force_p": 1e-18, "force_n": 1e-18}, 0.2, 4.0)
+    with pytest.raises(MeasureError):
+        noise_figure(1.0, dict(good, cross=-1e-18), 0.2, 4.0)
+    with pytest.raises(MeasureError):
+        noise_figure(1.0, good, 0.2, 0.0)
+    with pytest.raises(MeasureError):
+        noise_figure(0.5, good, 0.2, 4.0)
+
+
+# steering window: share = (1 + tanh(vd / 0.1)) / 2 is 0.9 at vd = 0.1 atanh(0.8)
+
+def tanh_sweep():
+    vd = np.linspace(-0.5, 0.5, 1001)
+    return vd, 0.5 * (1 + np.tanh(vd / 0.1))
+
+
+def test_steering_window_known_answer():
+    vd, share = tanh_sweep()
+    low, high = steering_window(vd, share)
+    edge = 0.1 * math.atanh(0.8)
+    assert low == pytest.approx(-edge, abs=1e-4)
+    assert high == pytest.approx(edge, abs=1e-4)
+
+
+def test_steering_window_in_both_sweep_directions():
+    vd, share = tanh_sweep()
+    assert steering_window(vd[::-1], share[::-1]) == pytest.approx(steering_window(vd, share))
+
+
+def test_steering_window_rejects_bad_sweeps():
+    vd, share = tanh_sweep()
+    with pytest.raises(MeasureError, match="upward"):
+        steering_window(vd, 1 - share)
+    with pytest.raises(MeasureError):
+        steering_window(vd[vd < 0.1], share[vd < 0.1])
+    with pytest.raises(MeasureError):
+        steering_window(vd, np.where(vd > 0.2, np.nan, share))
+    with pytest.raises(MeasureError):
+        steering_window(vd[:5], share[:4])
+
+
+# gate slope: 0.6 V sine at 1 GHz crosses +-0.3 V in 2 asin(0.5) / (2 pi f) = 166.7 ps
+
+def sine_gates(f=1e9, amplitude=0.6, periods=6):
+    t = np.arange(0, periods / f, 1e-13)
+    return t, amplitude * np.sin(2 * np.pi * f * t)
+
+
+def test_gate_slope_known_answer():
+    t, vd = sine_gates()
+    expected = 0.6 / (2 * math.asin(0.5) / (2 * math.pi * 1e9))
+    assert gate_slope(t, vd, -0.3, 0.3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_gate_slope_offset_window():
+    # window 0 to 0.3 V: asin(0.5) / (2 pi f) = 83.3 ps
+    t, vd = sine_gates()
+    assert gate_slope(t, vd, 0.0, 0.3) == pytest.approx(0.3 / (1 / 12e9), rel=1e-3)
+
+
+def test_gate_slope_rejects_bad_waves():
+    t, vd = sine_gates(periods=2)
+    with pytest.raises(MeasureError, match="traversals"):
+        gate_slope(t, vd, -0.3, 0.3)
+    t, vd = sine_gates()
+    with pytest.raises(MeasureError):
+        gate_slope(t, vd, -0.3, 0.3 * 3)
+    with pytest.raises(MeasureError):
+        gate_slope(t, vd, 0.3, -0.3)
+    with pytest.raises(MeasureError):
+        gate_slope(t[::-1], vd, -0.3, 0.3)
+
+
+# ngspice raw files and listings
+
+RAW = """Title: noise
+Date: today
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise.m.x1.mn\tvoltage^2-density
+\t2\tonoise_r1\tvoltage^2-density
+\t3\tonoise_spectrum\tvoltage^2-density
+Values:
+ 0\t1.000000000000000e+07
+\t3.000000000000000e-17
+\t1.000000000000000e-17
+\t4.000000000000000e-17
+"""
+
+LISTING = """
+   1 : r title line of the deck
+  10 : m.x1.mn x1.d x1.g 0 0 nmodel l=0.15 w=1
+  11 : r1 x1.d vdd 1k
+  12 : c.x1.c1 x1.g 0 1f
+  13 : .model nmodel nmos level=54
+  14 : eout out 0 x1.d 0 1
+"""
+
+
+def test_read_raw(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(RAW)
+    vectors = read_raw(path)
+    assert vectors["onoise.m.x1.mn"] == pytest.approx(3e-17)
+    assert vectors["frequency"] == pytest.approx(1e7)
+
+
+def test_read_raw_rejects_bad_files(tmp_path):
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "missing.raw")
+    for bad in (RAW.replace("4.000000000000000e-17", "x"),
+                RAW.replace("No. Variables: 4", "No. Variables: 5"),
+                RAW.replace("Flags: real", "Flags: complex"),
+                RAW.replace("No. Points: 1", "No. Points: 2"),
+                RAW.replace("Values:", "")):
+        path = tmp_path / "bad.raw"
+        path.write_text(bad)
+        with pytest.raises(MeasureError):
+            read_raw(path)
+
+
+def test_read_listing():
+    devices = read_listing(LISTING)
+    assert devices == {"m.x1.mn": ["x1.d", "x1.g", "0", "0"], "r1": ["x1.d", "vdd"],
+                       "c.x1.c1": ["x1.g", "0"]}
+    with pytest.raises(MeasureError):
+        read_listing("  10 : m.x1.mn x1.d x1.g\n")
+    with pytest.raises(MeasureError):
+        read_listing("no devices here\n")
+
+
+def test_device_noise_sums_to_the_total(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(RAW)
+    vectors = read_raw(path)
+    devices = read_listing(LISTING)
+    assert device_noise(vectors, devices) == pytest.approx({"m.x1.mn": 3e-17, "r1": 1e-17})
+    with pytest.raises(MeasureError, match="sums"):
+        device_noise(vectors, {"m.x1.mn": devices["m.x1.mn"]})
+    with pytest.raises(MeasureError, match="negative"):
+        device_noise(dict(vectors, onoise_r1=-1e-17), devices)
+    with pytest.raises(MeasureError):
+        device_noise({k: v for k, v in vectors.items() if k != "onoise_spectrum"}, devices)
+
+
+# RF group by nets
+
+NETWORK = {
+    "rrf": ["rf_s", "rf"],
+    "c.cin": ["rf", "gn"],
+    "r.rbn": ["vbn", "gn"],
+    "m.mn1": ["gmd", "gn", "0", "0"],
+    "l.l1": ["gmd", "mid"],
+    "r.r1": ["mid", "cs"],
+    "m.m2": ["ifp_i", "lop_g", "cs", "0"],
+    "r.rl": ["vdd", "ifp_i"],
+    "m.mbias": ["vbn", "vbn", "0", "0"],
+}
+STOPS = ["0", "vdd", "cs", "vbn", "ifp_i", "lop_g"]
+
+
+def test_rf_group_stops_at_the_switches_and_bias():
+    group = rf_group(NETWORK, ["rf"], STOPS)
+    assert group == {"rrf", "c.cin", "r.rbn", "m.mn1", "l.l1", "r.r1"}
+
+
+def test_rf_group_rejects_bad_seeds():
+    with pytest.raises(MeasureError):
+        rf_group(NETWORK, ["cs"], STOPS)
+    with pytest.raises(MeasureError):
+        rf_group(NETWORK, ["nowhere"], STOPS)
+    with pytest.raises(MeasureError):
+        rf_group(NETWORK, [], STOPS)
