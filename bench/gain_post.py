@@ -6,11 +6,13 @@ sys.path.insert(0, os.getcwd())
 from model.measure import db20, drain_margin, read_table, spice_number, tone  # noqa: E402
 
 F_IF = 10e6
+# The deck's own frf, used where a row sets none (the power row)
+DECK_FRF = "2.44g"
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    frf = spice_number(os.environ["SIGNOFF_FRF"])
+    frf = spice_number(os.environ.get("SIGNOFF_FRF", DECK_FRF))
     names = ["ifd", "rf", "ifp_i", "ifn_i", "cs", "lop_g", "lon_g", "vdsat"]
     wave = read_table(os.path.join(folder, "gain.dat"), names)
     t = wave["time"]

@@ -10,12 +10,13 @@ Samrix two-tone IIP3, tones at LO + 10 MHz and LO + 15 MHz, two levels 5 dB apar
 * available power per tone, EMF peak = sqrt(8 Rs P)
 .param tone_dbm=-40
 .param emf={sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))}
+.param phase1=0
 
 * supply
 Vdd vdd 0 {vdd}
 
 * two tones from one 50 ohm source
-Vt1 rf_a 0 SIN(0 {emf} {f1})
+Vt1 rf_a 0 SIN(0 {emf} {f1} 0 0 {phase1})
 Vt2 rf_s rf_a SIN(0 {emf} {f2})
 Rrf rf_s rf 50
 
@@ -34,7 +35,7 @@ Rsn low sel_node 1k
 Rsw low sel_win 1k
 Rck low comp_clk 1k
 Vwh whi_s 0 {vdd-0.25}
-Vwl wlo_s 0 {vdd-0.95}
+Vwl wlo_s 0 {vdd-0.98}
 Rwh whi_s vwin_hi 1k
 Rwl wlo_s vwin_lo 1k
 
@@ -48,24 +49,23 @@ Cout comp_out 0 5f
 
 .control
 save v(ifp) v(ifn) v(rf_s) l.xip.xind.l1#branch
-
-* upper level
-tran 5p 230n 30n 5p
-let ifd = v(ifp) - v(ifn)
-let emf = v(rf_s)
-let isw = -l.xip.xind.l1#branch
-linearize ifd emf isw
 set wr_singlescale
-wrdata iip3_high.dat ifd emf isw
 
-* lower level
-alterparam tone_dbm=-45
-reset
-tran 5p 230n 30n 5p
-let ifd = v(ifp) - v(ifn)
-let emf = v(rf_s)
-let isw = -l.xip.xind.l1#branch
-linearize ifd emf isw
-wrdata iip3_low.dat ifd emf isw
+* Every level runs twice, with the first tone at 0 and at 180 degrees. The sum
+* and difference of the two runs split the IF products by the first tone's
+* order, which takes the second-order products off the IM3 bins.
+foreach level -45 -40
+  foreach phase 0 180
+    alterparam tone_dbm=$level
+    alterparam phase1=$phase
+    reset
+    tran 5p 230n 30n 5p
+    let ifd = v(ifp) - v(ifn)
+    let emf = v(rf_s)
+    let isw = -l.xip.xind.l1#branch
+    linearize ifd emf isw
+    wrdata iip3_{$level}_{$phase}.dat ifd emf isw
+  end
+end
 .endc
 .end

@@ -22,3 +22,7 @@ The comp bench first failed at ss_cold (1.71 V, -40 C). Near `vwin_lo` (0.76 V t
 ## LO buffer swing loop ringing
 
 A 20 uA step pulled from the replica load (lobuf bench, tt) rang at about 290 MHz with a decay of roughly 0.55 per half cycle, which is a phase margin near 20 degrees. The loop's crossover was close to the pole at `vctl`, where the gates of three large tail devices hang on a diode. The dominant capacitor at the error amplifier output went from 1 pF to 3 pF and the amplifier's tail from 100 uA to 50 uA. The same step now overshoots its final value by 1 % to 8 % over the four corners, and the forced-state ripple at the switch gates fell from 100 mV to 10 to 25 mV.
+
+## Second-order products on the IM3 bins
+
+With the LO at 2.43 GHz and tones at 2.44 and 2.445 GHz, second-order products fall exactly on both IM3 bins (the tone difference at 5 MHz, and twice the first tone less twice the LO at 20 MHz). Single runs at -45 and -40 dBm per tone gave an IM3 slope of 3.57 at ff_cold, so no figure, and 2.82 on the 20 MHz side at tt. The IIP3 bench now runs each level twice, with the first tone at 0 and 180 degrees, and takes the half-sum and half-difference of the two spectra, which removes the second-order products from the IM3 bins. The slopes then read 2.95 to 3.04 at the four corners.
