@@ -7,19 +7,19 @@ Vsup vdd 0 {vdd}
 * mixer load nodes
 Vifp src_ifp 0 PWL(0 1.26 22n 1.26 23n 0.3 62n 0.3 63n 1.26 102n 1.26 103n 0.3
 + 142n 0.3 143n 1.26 162n 1.26 163n {vdd-0.25+0.005}
-+ 182n {vdd-0.25+0.005} 183n {vdd-0.25-0.005} 202n {vdd-0.25-0.005} 203n {vdd-0.98+0.005}
-+ 222n {vdd-0.98+0.005} 223n {vdd-0.98-0.005} 242n {vdd-0.98-0.005} 243n {vdd-0.25-0.05}
-+ 262n {vdd-0.25-0.05} 263n {vdd-0.25+0.05} 282n {vdd-0.25+0.05} 283n {vdd-0.98-0.05}
-+ 302n {vdd-0.98-0.05} 303n {vdd-0.98+0.05} 322n {vdd-0.98+0.05} 323n {vdd}
++ 182n {vdd-0.25+0.005} 183n {vdd-0.25-0.005} 202n {vdd-0.25-0.005} 203n {vdd-0.99+0.005}
++ 222n {vdd-0.99+0.005} 223n {vdd-0.99-0.005} 242n {vdd-0.99-0.005} 243n {vdd-0.25-0.05}
++ 262n {vdd-0.25-0.05} 263n {vdd-0.25+0.05} 282n {vdd-0.25+0.05} 283n {vdd-0.99-0.05}
++ 302n {vdd-0.99-0.05} 303n {vdd-0.99+0.05} 322n {vdd-0.99+0.05} 323n {vdd}
 + 342n {vdd} 343n 0.2 382n 0.2 383n {vdd} 422n {vdd} 423n 0.2)
 Rifp src_ifp ifp_i 500
 Cifp ifp_i 0 1p
 Vifn src_ifn 0 PWL(0 0.3 22n 0.3 23n 1.26 62n 1.26 63n 0.3 102n 0.3 103n 1.26
 + 142n 1.26 143n 0.3 162n 0.3 163n {vdd-0.25-0.05}
-+ 182n {vdd-0.25-0.05} 183n {vdd-0.25+0.05} 202n {vdd-0.25+0.05} 203n {vdd-0.98-0.05}
-+ 222n {vdd-0.98-0.05} 223n {vdd-0.98+0.05} 242n {vdd-0.98+0.05} 243n {vdd-0.25+0.005}
-+ 262n {vdd-0.25+0.005} 263n {vdd-0.25-0.005} 282n {vdd-0.25-0.005} 283n {vdd-0.98+0.005}
-+ 302n {vdd-0.98+0.005} 303n {vdd-0.98-0.005} 322n {vdd-0.98-0.005} 323n 0.2
++ 182n {vdd-0.25-0.05} 183n {vdd-0.25+0.05} 202n {vdd-0.25+0.05} 203n {vdd-0.99-0.05}
++ 222n {vdd-0.99-0.05} 223n {vdd-0.99+0.05} 242n {vdd-0.99+0.05} 243n {vdd-0.25+0.005}
++ 262n {vdd-0.25+0.005} 263n {vdd-0.25-0.005} 282n {vdd-0.25-0.005} 283n {vdd-0.99+0.005}
++ 302n {vdd-0.99+0.005} 303n {vdd-0.99-0.005} 322n {vdd-0.99-0.005} 323n 0.2
 + 342n 0.2 343n {vdd} 382n {vdd} 383n 0.2 422n 0.2 423n {vdd})
 Rifn src_ifn ifn_i 500
 Cifn ifn_i 0 1p
@@ -27,7 +27,7 @@ Cifn ifn_i 0 1p
 * windows
 Vwhi src_whi 0 PWL(0 {vdd-0.25} 82n {vdd-0.25} 83n 0.86 162n 0.86 163n {vdd-0.25})
 Rwhi src_whi vwin_hi 1k
-Vwlo src_wlo 0 PWL(0 0.86 82n 0.86 83n 0.25 162n 0.25 163n {vdd-0.98})
+Vwlo src_wlo 0 PWL(0 0.86 82n 0.86 83n 0.25 162n 0.25 163n {vdd-0.99})
 Rwlo src_wlo vwin_lo 1k
 
 * sequencer outputs

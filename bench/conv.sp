@@ -31,7 +31,7 @@ Rsn low sel_node 1k
 Rsw low sel_win 1k
 Rck low comp_clk 1k
 Vwh whi_s 0 {vdd-0.25}
-Vwl wlo_s 0 {vdd-0.98}
+Vwl wlo_s 0 {vdd-0.99}
 Rwh whi_s vwin_hi 1k
 Rwl wlo_s vwin_lo 1k
 Xip rf lop lon ifp ifn vwin_hi vwin_lo force_p force_n bleed_off sel_node sel_win comp_clk comp_out vdd 0

@@ -12,6 +12,8 @@ from model.measure import MeasureError, crossing_share, db20, read_table, spice_
 
 F_IF = 10e6
 LO_MID_BELOW_VDD = 0.45
+STEER_CURRENT = 1e-3
+STEER_STEP = 4e-6
 EMF = 5e-3
 FORCE = {"force_p": (1, 0), "force_n": (0, 1), "cross": (0, 0)}
 
@@ -49,7 +51,7 @@ Rsn low sel_node 1k
 Rsw low sel_win 1k
 Rck low comp_clk 1k
 Vwh whi_s 0 {{vdd-0.25}}
-Vwl wlo_s 0 {{vdd-0.98}}
+Vwl wlo_s 0 {{vdd-0.99}}
 Rwh whi_s vwin_hi 1k
 Rwl wlo_s vwin_lo 1k
 
@@ -82,15 +84,20 @@ Gq 0 quad xip.gmd xip.cs 1
 Lq quad 0 {quad_l:.9e}
 Eim clean clean_re quad 0 0
 
+* steering probe, open in every analysis but the sweep
+Isteer xip.lon_g xip.lop_g dc 0
+
 .control
 set sqrnoise
 set filetype=ascii
 listing e > listing.txt
 {states}
 * steering sweep with the LO path passing
+* A current between the gates moves their difference whether the LO buffer drives them
+* through DC or through coupling capacitors.
 alter vfp dc = 0
 alter vfn dc = 0
-dc vlop {sweep_start} {sweep_stop} 2m
+dc isteer {steer_start} {steer_stop} {steer_step}
 let vdg = v(xip.lop_g) - v(xip.lon_g)
 let drop_p = v(vdd) - v(xip.ifp_i)
 let drop_n = v(vdd) - v(xip.ifn_i)
@@ -226,11 +233,11 @@ def main():
         STATE.format(state=state, force_p=vdd * fp, force_n=vdd * fn, f_if=F_IF,
                      rf_noise=RF_NOISE.format(frf=frf, state=state) if state == "force_p" else "")
         for state, (fp, fn) in FORCE.items())
-    lo_mid = vdd - LO_MID_BELOW_VDD
     decks = {
         "frozen": FROZEN.format(common=common, lo_mid=LO_MID_BELOW_VDD, f_if=F_IF, states=states,
                                 quad_l=1 / (2 * math.pi * F_IF),
-                                sweep_start=f"{lo_mid - 0.3:.4f}", sweep_stop=f"{lo_mid + 0.3:.4f}"),
+                                steer_start=f"{-STEER_CURRENT:.6g}", steer_stop=f"{STEER_CURRENT:.6g}",
+                                steer_step=f"{STEER_STEP:.6g}"),
         "tran": TRAN.format(common=common, frf=frf, f_if=F_IF, emf=EMF),
     }
     for name, text in decks.items():

@@ -22,7 +22,7 @@ Rsn low sel_node 1k
 Rsw low sel_win 1k
 Rck low comp_clk 1k
 Vwh whi_s 0 {vdd-0.25}
-Vwl wlo_s 0 {vdd-0.98}
+Vwl wlo_s 0 {vdd-0.99}
 Rwh whi_s vwin_hi 1k
 Rwl wlo_s vwin_lo 1k
 
@@ -60,11 +60,11 @@ op
 let drop3_mv = 1000 * (v(vdd) - v(xip.ifp_i))
 echo "drop3_mv = $&drop3_mv"
 
-* self-test windows, 250 mV and 980 mV below the supply
+* self-test windows, 250 mV and 990 mV below the supply
 * The forced node must fall between them in step 1 and below the lower one in step 3.
 let margin_hi = op1.drop1_mv - 250
-let margin_lo = 980 - op1.drop1_mv
-let margin_3 = drop3_mv - 980
+let margin_lo = 990 - op1.drop1_mv
+let margin_3 = drop3_mv - 990
 let window_margin_mv = min(margin_hi, min(margin_lo, margin_3))
 echo "window_margin_mv = $&window_margin_mv"
 .endc

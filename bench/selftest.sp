@@ -8,14 +8,15 @@ Samrix production self-test with the sequencer in Icarus, restarted once from st
 .param tclk=20n
 
 * tester schedule
-* Run 1 is read whole. Run 2 is cut during step 3, where bleed_off is high,
-* and run 3 starts one clock later, so its word shows how the core recovers.
+* A run takes 56 test_clk cycles from test_en to the end of its word. Run 1 is
+* read whole. Run 2 is cut in step 3, while bleed_off is high, and run 3 starts
+* one cycle later, so its word shows whether the core has recovered in time.
 .param t_run1=5n
-.param t_cut={t_run1 + 47*tclk}
+.param t_cut={t_run1 + 56*tclk}
 .param t_run2={t_cut + 10n}
-.param t_abort={t_run2 + 29*tclk}
+.param t_abort={t_run2 + 38*tclk}
 .param t_run3={t_abort + tclk}
-.param t_stop={t_run3 + 48*tclk}
+.param t_stop={t_run3 + 57*tclk}
 
 * supply
 Vdd vdd 0 {vdd}
@@ -40,7 +41,7 @@ Csdo test_sdo 0 20f
 
 * windows from 1 kohm
 Vwh whi_s 0 {vdd-0.25}
-Vwl wlo_s 0 {vdd-0.95}
+Vwl wlo_s 0 {vdd-0.99}
 Rwh whi_s vwin_hi 1k
 Rwl wlo_s vwin_lo 1k
 
@@ -53,17 +54,15 @@ Xseq test_en test_clk comp_out force_p force_n bleed_off sel_node sel_win comp_c
 Cifp ifp 0 2p
 Cifn ifn 0 2p
 
-.tran 20p {t_stop}
+* The largest step must stay below the sequencer's output delay in seq_cosim.inc.
+.tran 50p {t_stop}
 
 .control
-save v(vdd) v(test_en) v(test_clk) v(test_sdo) v(comp_clk) v(force_p) v(force_n) v(bleed_off)
-+ v(xip.ifp_i) v(xip.ifn_i) v(vwin_hi) v(vwin_lo)
+save v(vdd) v(test_en) v(test_clk) v(test_sdo) v(comp_clk) v(bleed_off) v(xip.ifp_i) v(xip.ifn_i) v(vwin_hi) v(vwin_lo)
 run
 
-linearize v(vdd) v(test_en) v(test_clk) v(test_sdo) v(comp_clk) v(force_p) v(force_n) v(bleed_off)
-+ v(xip.ifp_i) v(xip.ifn_i)
+linearize v(vdd) v(test_en) v(test_clk) v(test_sdo) v(comp_clk) v(bleed_off) v(xip.ifp_i) v(xip.ifn_i) v(vwin_hi) v(vwin_lo)
 set wr_singlescale
-wrdata selftest.dat v(vdd) v(test_en) v(test_clk) v(test_sdo) v(comp_clk) v(force_p) v(force_n)
-+ v(bleed_off) v(xip.ifp_i) v(xip.ifn_i)
+wrdata selftest.dat v(vdd) v(test_en) v(test_clk) v(test_sdo) v(comp_clk) v(bleed_off) v(xip.ifp_i) v(xip.ifn_i) v(vwin_hi) v(vwin_lo)
 .endc
 .end

@@ -10,8 +10,11 @@ Ain [%vd(comp_out vss) %vd(test_clk vss) %vd(test_en vss)] [comp_out_d test_clk_
 * Sequencer
 * The path is absolute because every run has its own folder. signoff puts the
 * project root in for $ROOT, also in an included file like this one.
+* The output delay stands in for the flops' clock-to-output time. It must not
+* be shorter than the bench's largest time step, or an output that falls inside
+* an accepted step cuts that step back and Icarus reports a time reversal.
 Aseq [comp_out_d test_clk_d test_en_d] [force_p_d force_n_d bleed_off_d sel_node_d sel_win_d comp_clk_d test_sdo_d] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/samrix_seq.vvp"] delay=10p
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/samrix_seq.vvp"] delay=300p
 
 * Output bridges
 Aout [force_p_d force_n_d bleed_off_d sel_node_d sel_win_d comp_clk_d test_sdo_d]

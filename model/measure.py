@@ -303,3 +303,65 @@ def worst(values, key="min"):
     pick = min if key == "min" else max
     name = pick(figures, key=figures.get)
     return name, figures[name]
+
+
+def rising_edges(t, v, level):
+    """Times at which v rises through level, interpolated between samples."""
+    t = _increasing("t", t)
+    v = _series("v", v)
+    if t.size != v.size:
+        raise MeasureError(f"t and v differ in length ({t.size}, {v.size})")
+    level = _finite("level", level)
+
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    before, after = v[index], v[index + 1]
+    return t[index] + (level - before) / (after - before) * (t[index + 1] - t[index])
+
+
+# Node and window that each of the eight self-test strobes compares
+STROBE_NODES = ("ifp", "ifp", "ifn", "ifn", "ifn", "ifp", "ifp", "ifp")
+STROBE_WINDOWS = ("high", "low", "high", "high", "low", "high", "high", "low")
+
+
+def strobe_drops(t, ifp, ifn, strobes, vdd):
+    """Drops of both load nodes below vdd at the eight strobes of one self-test run."""
+    t = _increasing("t", t)
+    ifp = _series("ifp", ifp)
+    ifn = _series("ifn", ifn)
+    if not t.size == ifp.size == ifn.size:
+        raise MeasureError(f"t, ifp and ifn differ in length ({t.size}, {ifp.size}, {ifn.size})")
+    vdd = _positive("vdd", vdd)
+    strobes = _series("strobes", strobes)
+    if strobes.size != len(STROBE_NODES):
+        raise MeasureError(f"a self-test run has {len(STROBE_NODES)} strobes, got {strobes.size}")
+    if np.any(np.diff(strobes) <= 0):
+        raise MeasureError("strobes are not in time order")
+    if strobes[0] < t[0] or strobes[-1] > t[-1]:
+        raise MeasureError(f"strobes {strobes[0]:g}..{strobes[-1]:g} s fall outside the waveform")
+    return {"ifp": vdd - np.interp(strobes, t, ifp), "ifn": vdd - np.interp(strobes, t, ifn)}
+
+
+def strobe_margins(drops, window_high, window_low):
+    """Distance of each compared node from its window, positive on the side a good part reads.
+
+    Windows are given as drops below vdd, like the nodes, so a node reads 1
+    (above its window) when its drop is the smaller.
+    """
+    window_high = _finite("window_high", window_high)
+    window_low = _finite("window_low", window_low)
+    if not 0 < window_high < window_low:
+        raise MeasureError(f"windows {window_high} and {window_low} V below vdd are not ordered")
+    try:
+        columns = {node: _series(node, drops[node]) for node in ("ifp", "ifn")}
+    except (KeyError, TypeError) as error:
+        raise MeasureError(f"drops need ifp and ifn arrays, got {drops!r}") from error
+    if any(column.size != len(STROBE_NODES) for column in columns.values()):
+        raise MeasureError("drops need one value per strobe")
+
+    windows = {"high": window_high, "low": window_low}
+    margins = []
+    for index, (node, window, bit) in enumerate(zip(STROBE_NODES, STROBE_WINDOWS, GOOD_RAW)):
+        distance = windows[window] - columns[node][index]
+        margins.append(float(distance if bit else -distance))
+    return margins

@@ -8,7 +8,8 @@
 `default_nettype none
 
 module samrix_seq #(
-    parameter int SETTLE = 6
+    parameter int SETTLE  = 6,
+    parameter int RECOVER = 10
 ) (
     input  logic test_en,
     input  logic test_clk,
@@ -28,7 +29,7 @@ module samrix_seq #(
 
     localparam logic [7:0] EXPECTED = 8'b0110_1100;
     localparam int         WORD_BITS = 12;
-    localparam int         COUNT_BITS = $clog2(SETTLE + 6);
+    localparam int         COUNT_BITS = $clog2((SETTLE + 6 > RECOVER ? SETTLE + 6 : RECOVER) + 1);
 
     typedef enum logic [2:0] {
         IDLE,
@@ -63,6 +64,10 @@ module samrix_seq #(
             STEP1, STEP2: last_count = COUNT_BITS'(SETTLE + 4);
             STEP3:        last_count = COUNT_BITS'(SETTLE + 2);
             SHIFT:        last_count = COUNT_BITS'(WORD_BITS - 1);
+            // Mp1's gate recovers slowly when a run ends with the bleed off, because Cc
+            // discharges into vbp through the bias resistor, so the sequencer waits in IDLE
+            // for RECOVER cycles before it freezes the LO.
+            IDLE:         last_count = COUNT_BITS'(RECOVER - 1);
             default:      last_count = '0;
         endcase
     end

@@ -2,8 +2,8 @@
 .subckt samrix_swpair cs lop_g lon_g ifp_i ifn_i vdd vss
 
 * switches
-XM2 ifp_i lop_g cs vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd=45.8 ps=51.2 $ Vgs near 1 V at the full 2.2 mA, keeps cs above 0.7 V
-XM3 ifn_i lon_g cs vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd=45.8 ps=51.2 $ Vgs near 1 V at the full 2.2 mA, keeps cs above 0.7 V
+XM2 ifp_i lop_g cs vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd=45.8 ps=51.2 $ Vgs near 1 V at the full 2.4 mA, low Vt for 1.6 instead of 6 nV/rtHz at the gate at 10 MHz
+XM3 ifn_i lon_g cs vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd=45.8 ps=51.2 $ as XM2
 
 * loads
 XRLp vdd ifp_i vss sky130_fd_pr__res_high_po_5p73 L=5.0 $ 355 ohm, 0.68 V forced drop at 1.9 mA

@@ -26,3 +26,22 @@ A 20 uA step pulled from the replica load (lobuf bench, tt) rang at about 290 MH
 ## Second-order products on the IM3 bins
 
 With the LO at 2.43 GHz and tones at 2.44 and 2.445 GHz, second-order products fall exactly on both IM3 bins (the tone difference at 5 MHz, and twice the first tone less twice the LO at 20 MHz). Single runs at -45 and -40 dBm per tone gave an IM3 slope of 3.57 at ff_cold, so no figure, and 2.82 on the 20 MHz side at tt. The IIP3 bench now runs each level twice, with the first tone at 0 and 180 degrees, and takes the half-sum and half-difference of the two spectra, which removes the second-order products from the IM3 bins. The slopes then read 2.95 to 3.04 at the four corners.
+
+## Noise figure estimate at 28 dB
+
+The first noise run read 28.4 dB at tt and 30.8 dB at ss_hot (limit 14 dB). About 97 % of the excess was the crossing state. The first LO buffer stage (W 12 um, L 0.15 um) has 1/f noise some twenty times its thermal noise at 10 MHz, and the balanced pair passes gate noise to the IF with a gain near 14 in that state. The forced states added bias-core noise, because the forced node's IF follower pulled its output to about 0.14 V, so its sink went into triode and the `vbsf` noise no longer cancelled between the two sides.
+
+The attempts, each run with the noise bench at tt and ss_hot on the schematic:
+
+| attempt | change | NF tt / ss_hot | what it showed |
+|---|---|---|---|
+| 1 | low-Vt switches, LO stage 1 and 2 devices and IF followers, still DC-coupled | 18.7 dB / not run | stage 1 is then thermal-limited, and DC coupling still passes its noise |
+| 2 | switch gates AC-coupled (2 pF, 1.1 kohm, far ends switched for the forced levels) | 13.2 dB / not run | the forced levels settled in 3 to 4 ns through Rg, too slow, and the gate bias sagged in state (1,1) |
+| 3 | plus an RC filter on the follower sinks' bias | 12.5 dB / 16.7 dB | at ss_hot the crossing share D rose to 0.35 with a 7.5 V/ns slope |
+| 4 | 4 pF coupling, 0.5 kohm gate resistors | not run / 17.0 dB | the division of the buffer's noise goes with Rg times Cc, not Cc alone, and the swing fell to 0.91 V |
+| 5 | 1 pF, 0.55 kohm, forced levels applied by switches at the gates | not run / 13.9 dB | swing 0.79 V, below the 1.0 V budget |
+| 6 | 12 or 13 stage-2 tail units, Rg about 0.8 kohm | not run / 13.2, 12.8 dB | ss_hot swing 1.01 V, too little margin |
+| 7 | the (1,1) gate short as a 4 um PMOS | not run | the crossing levels split (1.09 and 1.16 V at ss_cold); a 12 um transmission gate fixed it |
+| 8 | half-unit replica and loop diode, 14 tail units | 10.5 dB / 12.6 dB | kept |
+
+The switch gates are now AC-coupled through 1 pF with 854 ohm to a gate bias of 5/6 VDD, which puts the high-pass near 170 MHz and divides the buffer's 10 MHz noise by about 16. The forced levels (VDD and 0 V) are applied at the gates by small switches, and a transmission gate shorts the gates in state (1,1). The switches, the LO buffer's signal devices and the IF followers are low-Vt, and the follower sinks take their bias through a 100 kohm, 2 pF filter. The noise bench's steering sweep now drives a current between the gates instead of sweeping the DC LO input, because the AC-coupled gates no longer follow a DC input.
