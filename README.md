@@ -26,7 +26,36 @@ comparator and a SystemVerilog sequencer freeze the LO in three states and shift
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/samrix.toml` on this machine (8 cores), the same
+run that `make test` makes in CI. Every figure is from ngspice on the schematic with estimated wire
+loads, because the core is not drawn yet. No figure comes from the model, which is not built yet.
+Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
+
+| row | limit | worst figure | where | view | status |
+|---|---|---|---|---|---|
+| conversion gain, 2.40 to 2.48 GHz | at least 12 dB | 14.49 dB | ss_hot, 2.40 GHz | schematic | met |
+| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 12.64 dB | ss_hot | schematic, frozen-state estimate | met |
+| IIP3, tones at 10 and 15 MHz IF | at least -12 dBm | -9.50 dBm, none at ff_cold | ss_cold | schematic | open at ff_cold |
+| IF -3 dB bandwidth into 2 pF | at least 40 MHz | 230 MHz | ss_hot | schematic | met |
+| IF DC offset, 20 mismatch samples | within 30 mV | 13.3 mV | tt | schematic | met |
+| supply power | at most 18 mW | 14.56 mW | tt | schematic | met |
+| self-test word reads pass | pass | pass | every corner | schematic with the RTL in Icarus | met |
+| self-test over 20 mismatch samples | pass | pass | tt | schematic with the RTL in Icarus | met |
+| whole IP from a supply ramp, gain at 2.44 GHz | at least 12 dB | 14.64 dB | ss_hot | schematic | met |
+| bias start-up from a 100 us ramp | starts | starts | every corner | schematic | met |
+| model against transistor gain | within 1.5 dB | none | | model not built | open |
+| sequencer bench, reset test, flow | | none | | not built | open |
+| gain boost over the reference core (stretch) | at least 3 dB | 7.40 dB | tt | schematic | met |
+| IIP3 after extraction (stretch) | at least -12 dBm | not measured on an extraction | | core not drawn | open |
+
+Our own rows from the design review are in the same run: every comparator decision right and the slowest
+within 4.13 ns (ss_cold, budget 5 ns), LO swing loop overshoot at most 11.9 % (ff_cold), I_sw / (gm_n + gm_p)
+at least 90.7 mV (ss_cold, rule 60 mV), and the forced load node at least 30.6 mV from both self-test windows
+(ff_cold). At ff_cold the IIP3 bench gives no figure, because the IM3 does not rise at 3 dB/dB
+between its two levels (see `signoff/pending`). The planted fault (the LO buffer's `force_n` input tied low) makes the self-test row fail, as it must.
+
+One whole-IP transient, the `function` bench at tt (1.2 us from a supply ramp at a 5 ps step), took 339 s of
+wall time during that run, with other simulations beside it on the 8 cores. The whole run took CI_TIME.
 
 ## Using it
 

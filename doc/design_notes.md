@@ -45,3 +45,15 @@ The attempts, each run with the noise bench at tt and ss_hot on the schematic:
 | 8 | half-unit replica and loop diode, 14 tail units | 10.5 dB / 12.6 dB | kept |
 
 The switch gates are now AC-coupled through 1 pF with 854 ohm to a gate bias of 5/6 VDD, which puts the high-pass near 170 MHz and divides the buffer's 10 MHz noise by about 16. The forced levels (VDD and 0 V) are applied at the gates by small switches, and a transmission gate shorts the gates in state (1,1). The switches, the LO buffer's signal devices and the IF followers are low-Vt, and the follower sinks take their bias through a 100 kohm, 2 pF filter. The noise bench's steering sweep now drives a current between the gates instead of sweeping the DC LO input, because the AC-coupled gates no longer follow a DC input.
+
+## Co-simulation time reversal
+
+With the sequencer's output delay at 10 ps, ngspice stopped the self-test run with a time reversal error from the Icarus shim, which voids the run. The delay on the d_cosim model is now 300 ps, longer than the self-test deck's largest time step (50 ps), and the deck says so beside its `.tran` line.
+
+## Self-test restart at ss_hot
+
+A self-test cut in step 3 and restarted at once read fail at ss_hot: the step 1 low-window bit came out 0 with the node 52 mV deeper than in a clean run. When `bleed_off` is released, Cc (2.5 pF, charged to VDD on Mp1's side) discharges through the bias resistor into `vbp`, whose only sink is the 35 uA bias leg, so Mp1's gate slews for about 90 ns and then settles with a time constant near 58 ns. The sequencer now waits ten test_clk cycles (200 ns at 50 MHz) in IDLE before it freezes the LO, which leaves a few millivolts of the error at the first strobe.
+
+## Function bench settling
+
+The function bench starts from a 200 ns supply ramp. Mn1's gate settles through its 24 kohm bias resistor and Cin with a time constant of 125 to 150 ns, so a gain window starting at 800 ns still read 0.5 dB high at ss_hot. The window now starts at 1.1 us.
