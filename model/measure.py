@@ -45,6 +45,14 @@ def _increasing(name, t):
     return t
 
 
+def _waveform(t, y, name):
+    t = _increasing("t", t)
+    y = _series(name, y)
+    if t.size != y.size:
+        raise MeasureError(f"t and {name} differ in length ({t.size}, {y.size})")
+    return t, y
+
+
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
                "p": 1e-12, "f": 1e-15}
 
@@ -108,10 +116,7 @@ def read_table(path, names):
 
 
 def tone(t, y, freq, t_start, t_stop):
-    t = _increasing("t", t)
-    y = _series("y", y)
-    if t.size != y.size:
-        raise MeasureError(f"t and y differ in length ({t.size}, {y.size})")
+    t, y = _waveform(t, y, "y")
     freq = _positive("freq", freq)
     t_start = _finite("t_start", t_start)
     t_stop = _finite("t_stop", t_stop)
@@ -251,10 +256,7 @@ def nf_ssb_db(f_rf, states, g_c, rs=50.0, t0=290.0):
 
 
 def decode_word(t, v, t_first, bit_time, vdd, bits=12):
-    t = _increasing("t", t)
-    v = _series("v", v)
-    if t.size != v.size:
-        raise MeasureError(f"t and v differ in length ({t.size}, {v.size})")
+    t, v = _waveform(t, v, "v")
     t_first = _finite("t_first", t_first)
     bit_time = _positive("bit_time", bit_time)
     vdd = _positive("vdd", vdd)
@@ -307,10 +309,7 @@ def worst(values, key="min"):
 
 def rising_edges(t, v, level):
     """Times at which v rises through level, interpolated between samples."""
-    t = _increasing("t", t)
-    v = _series("v", v)
-    if t.size != v.size:
-        raise MeasureError(f"t and v differ in length ({t.size}, {v.size})")
+    t, v = _waveform(t, v, "v")
     level = _finite("level", level)
 
     above = v > level
