@@ -51,8 +51,9 @@ Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) an
 Our own rows from the design review are in the same run: every comparator decision right and the slowest
 within 4.13 ns (ss_cold, budget 5 ns), LO swing loop overshoot at most 11.9 % (ff_cold), I_sw / (gm_n + gm_p)
 at least 90.7 mV (ss_cold, rule 60 mV), and the forced load node at least 30.6 mV from both self-test windows
-(ff_cold). At ff_cold the IIP3 bench gives no figure, because the IM3 does not rise at 3 dB/dB
-between its two levels (see `signoff/pending`). The planted fault (the LO buffer's `force_n` input tied low) makes the self-test row fail, as it must.
+(ff_cold). At ff_cold the IIP3 bench gives no figure, because the IM3 products there are too small for the
+transient to resolve and do not rise at 3 dB/dB between the two levels (see `signoff/pending`).
+The planted fault (the LO buffer's `force_n` input tied low) makes the self-test row fail, as it must.
 
 One whole-IP transient, the `function` bench at tt (1.2 us from a supply ramp at a 5 ps step), took 339 s of
 wall time during that run, with other simulations beside it on the 8 cores. The whole run took CI_TIME.

@@ -57,3 +57,7 @@ A self-test cut in step 3 and restarted at once read fail at ss_hot: the step 1 
 ## Function bench settling
 
 The function bench starts from a 200 ns supply ramp. Mn1's gate settles through its 24 kohm bias resistor and Cin with a time constant of 125 to 150 ns, so a gain window starting at 800 ns still read 0.5 dB high at ss_hot. The window now starts at 1.1 us.
+
+## IIP3 at ff_cold below the transient's resolution
+
+After the noise rework the IIP3 bench gave no figure at ff_cold: the IM3 slope read 3.67 and 2.66 dB/dB on the two sides. At -45 dBm per tone the IM3 was only about 1.5 to 3 uV, and a rerun of the same deck with a 2 ps instead of a 5 ps largest step moved it by 5 dB, so those bins hold integration error rather than third-order products. Levels 2 dB higher (-43 and -38 dBm) did not help, and ss_cold's clipping margin (12.9 dB at -40 dBm) leaves no room to raise the levels for every corner. The row stays open at ff_cold in `signoff/pending`. The ratio of fundamental to IM3 there puts IIP3 between -6 and -3 dBm, well above the -12 dBm limit, but that is not a figure the bench may print.
