@@ -56,7 +56,8 @@ transient to resolve and do not rise at 3 dB/dB between the two levels (see `sig
 The planted fault (the LO buffer's `force_n` input tied low) makes the self-test row fail, as it must.
 
 One whole-IP transient, the `function` bench at tt (1.2 us from a supply ramp at a 5 ps step), took 339 s of
-wall time during that run, with other simulations beside it on the 8 cores. The whole run took CI_TIME.
+wall time during that run, with other simulations beside it on the 8 cores. The whole CI run on this machine (`.ci/run` in a fresh clone with an empty HOME: pytest, then
+the sign-off with its planted fault) took 1662 s, about 28 minutes, and ended SIGNOFF OPEN.
 
 ## Using it
 
