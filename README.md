@@ -64,6 +64,7 @@ the sign-off with its planted fault) took 1662 s, about 28 minutes, and ended SI
 ```
 make        # every bench once at tt, no mismatch, and the results table
 make test   # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
+make crossings  # block benches at corners outside CI; writes doc/crossings.txt
 ```
 
 The project needs `signoff`, the sign-off tool that judges every row of the specification against the

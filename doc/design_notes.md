@@ -61,3 +61,7 @@ The function bench starts from a 200 ns supply ramp. Mn1's gate settles through 
 ## IIP3 at ff_cold below the transient's resolution
 
 After the noise rework the IIP3 bench gave no figure at ff_cold: the IM3 slope read 3.67 and 2.66 dB/dB on the two sides. At -45 dBm per tone the IM3 was only about 1.5 to 3 uV, and a rerun of the same deck with a 2 ps instead of a 5 ps largest step moved it by 5 dB, so those bins hold integration error rather than third-order products. Levels 2 dB higher (-43 and -38 dBm) did not help, and ss_cold's clipping margin (12.9 dB at -40 dBm) leaves no room to raise the levels for every corner. The row stays open at ff_cold in `signoff/pending`. The ratio of fundamental to IM3 there puts IIP3 between -6 and -3 dBm, well above the -12 dBm limit, but that is not a figure the bench may print.
+
+## Crossing runs outside the CI corners
+
+`make crossings` ran the block benches and the gain bench once at three crossings of the specification's ranges (ss at 1.71 V and -40 C with low resistors and capacitors, ff at 1.71 V and 85 C with high and with low passives). Four misses came out, and none is mended yet, so each stands in `signoff/pending`. With fast devices, low resistors, 85 C and 1.71 V the gain falls to 11.94 dB, the LO swing to 0.975 V and the bias block draws 423 uA. At ss and -40 C with low passives the comparator takes 6.64 ns for a node at 0.2 V against the low window. The raw figures are in `doc/crossings.txt`.
