@@ -65,3 +65,5 @@ After the noise rework the IIP3 bench gave no figure at ff_cold: the IM3 slope r
 ## Crossing runs outside the CI corners
 
 `make crossings` ran the block benches and the gain bench once at three crossings of the specification's ranges (ss at 1.71 V and -40 C with low resistors and capacitors, ff at 1.71 V and 85 C with high and with low passives). Four misses came out, and none is mended yet, so each stands in `signoff/pending`. With fast devices, low resistors, 85 C and 1.71 V the gain falls to 11.94 dB, the LO swing to 0.975 V and the bias block draws 423 uA. At ss and -40 C with low passives the comparator takes 6.64 ns for a node at 0.2 V against the low window. The raw figures are in `doc/crossings.txt`.
+
+One attempt on the comparator at that crossing, doubling the input pair and the tail (8 um each), made it worse: 80 ns at the crossing and 7.4 ns at ss_cold, most likely because the larger gates take more charge from the 18 fF hold capacitors when the tail switches on. It was reverted.
