@@ -55,9 +55,10 @@ at least 90.7 mV (ss_cold, rule 60 mV), and the forced load node at least 30.6 m
 transient to resolve and do not rise at 3 dB/dB between the two levels (see `signoff/pending`).
 The planted fault (the LO buffer's `force_n` input tied low) makes the self-test row fail, as it must.
 
-One whole-IP transient, the `function` bench at tt (1.2 us from a supply ramp at a 5 ps step), took 339 s of
-wall time during that run, with other simulations beside it on the 8 cores. The whole CI run on this machine (`.ci/run` in a fresh clone with an empty HOME: pytest, then
-the sign-off with its planted fault) took 1662 s, about 28 minutes, and ended SIGNOFF OPEN.
+The figures are those of the whole CI run on this machine (`.ci/run` in a fresh clone with an empty HOME:
+pytest, then the sign-off with its planted fault), which took 1662 s, about 28 minutes, and ended SIGNOFF
+OPEN. In that run one whole-IP transient, the `function` bench at tt (1.2 us from a supply ramp at a 5 ps
+step), took 306 s of wall time, with other simulations beside it on the 8 cores.
 
 ## Using it
 
