@@ -325,11 +325,8 @@ STROBE_WINDOWS = ("high", "low", "high", "high", "low", "high", "high", "low")
 
 def strobe_drops(t, ifp, ifn, strobes, vdd):
     """Drops of both load nodes below vdd at the eight strobes of one self-test run."""
-    t = _increasing("t", t)
-    ifp = _series("ifp", ifp)
-    ifn = _series("ifn", ifn)
-    if not t.size == ifp.size == ifn.size:
-        raise MeasureError(f"t, ifp and ifn differ in length ({t.size}, {ifp.size}, {ifn.size})")
+    t, ifp = _waveform(t, ifp, "ifp")
+    t, ifn = _waveform(t, ifn, "ifn")
     vdd = _positive("vdd", vdd)
     strobes = _series("strobes", strobes)
     if strobes.size != len(STROBE_NODES):
