@@ -41,17 +41,20 @@ Cifn ifn 0 2p
 Cout comp_out 0 5f
 
 * saturation probe
-* A bench copy of one switch, with the on gate's and cs's voltages copied onto it,
+* A bench copy of one switch (same low-Vt device and size), with the on gate's and cs's voltages copied onto it,
 * gives the saturation voltage that the on switch has at each instant.
 Bpg pg 0 V = max(v(xip.lop_g), v(xip.lon_g))
 Bps ps 0 V = v(xip.cs)
 Vpd pd 0 {vdd}
-XMprobe pd pg ps 0 sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd=45.8 ps=51.2
+XMprobe pd pg ps 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd=45.8 ps=51.2
+
+* KLU solves these transients about a quarter faster than the default sparse solver.
+.options klu
 
 .control
 save v(vdd) v(ifp) v(ifn) v(rf) i(vdd) l.xip.xind.l1#branch v(xip.ifp_i) v(xip.ifn_i) v(xip.cs) v(xip.lop_g) v(xip.lon_g)
-save @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
-tran 5p 130n 30n 5p
+save @m.xmprobe.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+tran 10p 130n 30n 10p
 
 meas tran idd avg i(vdd) from=30n to=130n
 meas tran isw avg l.xip.xind.l1#branch from=30n to=130n
@@ -60,7 +63,7 @@ let isw_ma = -isw * 1000
 echo "power_mw = $&power_mw"
 echo "isw_ma = $&isw_ma"
 
-let vdsat = @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat = @m.xmprobe.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let ifd = v(ifp) - v(ifn)
 linearize ifd v(rf) v(xip.ifp_i) v(xip.ifn_i) v(xip.cs) v(xip.lop_g) v(xip.lon_g) vdsat
 set wr_singlescale

@@ -37,13 +37,19 @@ Iac 0 xip.cs DC 0 AC 1
 
 .control
 save v(ifp) v(ifn)
-ac dec 40 1meg 10g
+
+* The switch-current loop takes back the common-mode part of the test current
+* below a few MHz, so the response is taken against its largest value above
+* 10 MHz, which can only lower the figure.
+ac dec 40 10meg 10g
 let gd = mag(v(ifp) - v(ifn))
-let g0 = gd[0]
+let g0 = vecmax(gd)
 let gn = gd / g0
 meas ac f3db when gn = 0.70711 fall=1
 let bw_mhz = f3db / 1e6
+let zif10 = gd[0]
 echo "zif_ohm = $&g0"
+echo "zif10_ohm = $&zif10"
 echo "bw_mhz = $&bw_mhz"
 .endc
 .end

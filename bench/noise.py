@@ -68,8 +68,11 @@ FROZEN = """\
 Samrix frozen LO states: .noise, transconductor-path cancellation and steering sweep
 {common}
 * RF from 50 ohm, LO inputs held at the LO mid level
+* The noise factor is defined against a source at 290 K, so Rrf is held there
+* at every corner. The resistor's noise follows dtemp in ngspice (temp=16.85 read
+* back as 317 K at 27 C), and the script reads the source's temperature back.
 Vrf rf_s 0 dc 0 ac 1
-Rrf rf_s rf 50
+Rrf rf_s rf 50 dtemp={source_dtemp:.4f}
 Vlop lop_s 0 {{vdd-{lo_mid}}}
 Vlon lon_s 0 {{vdd-{lo_mid}}}
 
@@ -235,6 +238,7 @@ def main():
         for state, (fp, fn) in FORCE.items())
     decks = {
         "frozen": FROZEN.format(common=common, lo_mid=LO_MID_BELOW_VDD, f_if=F_IF, states=states,
+                                source_dtemp=noise.T0 - 273.15 - float(os.environ["SIGNOFF_TEMP"]),
                                 quad_l=1 / (2 * math.pi * F_IF),
                                 steer_start=f"{-STEER_CURRENT:.6g}", steer_stop=f"{STEER_CURRENT:.6g}",
                                 steer_step=f"{STEER_STEP:.6g}"),
@@ -262,9 +266,12 @@ def main():
     load_resistors = {name for name, nets in devices.items() if name.startswith("r") and set(nets) & set(LOADS)}
 
     # RF group at the RF, one switch on
-    rf_noise = noise.device_noise(noise.read_raw(os.path.join(folder, "force_p_rf.raw")), devices)
+    rf_vectors = noise.read_raw(os.path.join(folder, "force_p_rf.raw"))
+    rf_noise = noise.device_noise(rf_vectors, devices)
     rf_parts = {name: value for name, value in rf_noise.items() if name in rf_group}
     source = rf_parts.pop(SOURCE)
+    source_k = noise.check_source_temperature(noise.source_temperature(
+        source, rf_vectors["onoise_spectrum"], rf_vectors.get("inoise_spectrum")))
     f_rf = noise.rf_noise_factor(source, rf_parts.values())
 
     # after-network group at the IF, each state
@@ -299,6 +306,7 @@ def main():
     # estimate
     nf_db, terms = noise.noise_figure(f_rf, densities, d_share, g_c)
 
+    print(f"source_k = {source_k:.2f}")
     print(f"f_rf = {f_rf:.4f}")
     print(f"term_rf = {(math.pi / 2) ** 2 * f_rf:.4f}")
     print(f"steer_mv = {1e3 * (high - low):.2f}")

@@ -1,4 +1,4 @@
-Samrix operating point, transconductance and the linearity ratio I_sw/(gm_n + gm_p)
+Samrix operating point, in-band transconductance and the linearity ratio
 .include $ROOT/spice/samrix.sp
 
 * supply
@@ -45,11 +45,12 @@ echo "isw_ma = $&isw_ma"
 echo "cs_v = $&vcs"
 echo "drop1_mv = $&drop1_mv"
 
-* short-circuit transconductance from rf
-* At 100 MHz Cin and Cc pass the pin to both gates, and the on switch's
-* 1/gms is small against the output resistance at gmd.
-ac lin 1 100meg 100meg
-let gm_ms = 1000 * mag(l.xip.xind.l1#branch) / mag(v(rf))
+* RF current per volt at the pin, in band
+* The inductor current is read at the band's edges and centre, where the
+* C1-L-C2 network adds current gain, and the largest sets the ratio.
+ac lin 3 2.40g 2.48g
+let gm_band = 1000 * mag(l.xip.xind.l1#branch) / mag(v(rf))
+let gm_ms = vecmax(gm_band)
 let lin_mv = op1.isw_ma / gm_ms * 1000
 echo "gm_ms = $&gm_ms"
 echo "lin_mv = $&lin_mv"

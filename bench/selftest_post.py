@@ -56,23 +56,23 @@ def main():
     half = vdd / 2
 
     # Tester schedule
+    # The selftest deck runs once. The restart deck cuts its first run in step 3
+    # and reads the run that follows.
     enables = rising_edges(t, wave["test_en"], half)
     cuts = rising_edges(t, -wave["test_en"], -half)
     clock = rising_edges(t, wave["test_clk"], half)
-    if enables.size != 3 or cuts.size != 2:
-        raise MeasureError(f"test_en rose {enables.size} and fell {cuts.size} times, expected 3 and 2")
-    if clock.size < 100:
+    if clock.size < 50:
         raise MeasureError(f"only {clock.size} test_clk edges")
-
-    # The second run must be cut while the bleed is off, in step 3.
-    bleed_at_cut = np.interp(cuts[1], t, wave["bleed_off"])
-    if bleed_at_cut < half:
-        raise MeasureError(f"bleed_off is {bleed_at_cut:.2f} V where the second run is cut, not in step 3")
-
-    runs = {
-        "first": read_run(wave, enables[0], cuts[0], clock, vdd),
-        "restart": read_run(wave, enables[2], t[-1], clock, vdd),
-    }
+    if enables.size == 1 and cuts.size == 0:
+        runs = {"first": read_run(wave, enables[0], t[-1], clock, vdd)}
+    elif enables.size == 2 and cuts.size == 1:
+        bleed_at_cut = np.interp(cuts[0], t, wave["bleed_off"])
+        if bleed_at_cut < half:
+            raise MeasureError(f"bleed_off is {bleed_at_cut:.2f} V where the first run is cut, not in step 3")
+        runs = {"restart": read_run(wave, enables[1], t[-1], clock, vdd)}
+    else:
+        raise MeasureError(f"test_en rose {enables.size} and fell {cuts.size} times, "
+                           "expected one run, or one cut run and a restart")
 
     # Words
     passed = {}

@@ -2,9 +2,12 @@ Samrix design review
 ====================
 
 The plan was reviewed before any circuit work, and a second review of the plan added three cases later.
-Each finding below has its failing case, its severity, what was done about it and the bench, run or test
-that covers it. The figures come from the ``signoff run`` on the schematic that the README names;
-"open" means the covering test is not built yet and the item stands in ``signoff/pending``.
+The first landing was reviewed on the schematic at the present five corners, and the switch-current loop
+that came out of it was reviewed before it was finished. Each finding below has its failing case, its
+severity, what was done about it and the bench, run or test that covers it. The figures of the first two
+tables come from the first cut; those of the last two from the ``signoff run`` that the README names, on
+the extracted core where the row asks for it. "Open" means the covering test is not built yet, or the
+figure is unmet, and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -141,3 +144,139 @@ Second review
      - high
      - The budget was set from ss_cold: about 2.4 mA of switch current at tt for about 20 mS.
      - Row ``linearity_ratio``: 90.7 mV at ss_cold with 17.3 dB of gain there.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The switch current followed the constant-gm cell, so at ss, 1.71 V, 85 C with low poly the drop
+       reached 1024 mV, ``cs`` fell to 0.52 V and the gain to 9.02 dB. The corners of the time paired
+       hot with high poly and never showed it.
+     - high
+     - The corners now pair each MOS corner with its worst poly corner. A loop on the loads' common mode
+       sets the bleed, so I_sw R_L is 4/9 VDD at every corner (``samrix_isw``).
+     - ``gain`` at 2.40, 2.44 and 2.48 GHz at every corner; ``isw`` (row ``isw_loop_stability``);
+       ``make crossings``.
+   * - L2
+     - The forced drop ran from 603 to 1024 mV and overlapped the step 3 range (853 to 1344 mV), so a
+       part with 17 dB of gain read fail at ff_cold.
+     - high
+     - As L1. The step 1 drop now tracks VDD and the step 3 drop is Mn1's whole current, set high enough
+       for ff_cold.
+     - Row ``window_margin`` (at least 100 mV at every corner); ``selftest`` at every corner.
+   * - L3
+     - The forced drop had a mismatch sigma near 61 mV from the small reference diodes, against about
+       130 mV of window margin.
+     - medium
+     - The loop senses the real loads, so the reference diodes drop out of the step 1 drop; Mn1's
+       reference went from 1 um to 2.4 um for the step 3 drop.
+     - Row ``drop_sigma`` (20 samples at tt, at most 25 mV, a quarter of the least margin).
+   * - L4
+     - ``linearity_ratio`` took gm at 100 MHz, where the network has no current gain; in band the ratio was
+       about 49 mV at ss_cold.
+     - high
+     - ``oppoint`` now reads the RF current per volt at 2.40, 2.44 and 2.48 GHz and keeps the largest. The
+       ratio is below 60 mV at some corners, because gain times ratio is fixed by the drop and the gain
+       spreads over the corners (design notes, "Gain spread and the linearity rule").
+     - Row ``linearity_ratio``: open, with its figures in ``signoff/pending``. IIP3 is read directly by
+       ``iip3_sch`` and ``iip3``.
+   * - L5
+     - IIP3 was withheld at the former ff_cold for a resolution floor that a rerun with a 2 ps step did not
+       show; the IM3 there is resolved but not cubic.
+     - medium
+     - The benches print a step-halving check, and where the slope leaves 3 within 0.5 they print the
+       worse of the two single-level extrapolations with both slopes.
+     - ``iip3_sch`` and ``iip3`` at every corner.
+   * - L6
+     - The noise bench read the RF group against the source at the corner temperature and the other terms
+       at 290 K, 0.29 dB optimistic at 85 C.
+     - medium
+     - The source is held at 290 K.
+     - ``noise``, and a known-answer test in ``tests/test_noise.py``.
+   * - L7
+     - The drain-margin probe was regular-Vt under low-Vt switches (43 to 65 mV optimistic). The
+       gain-boost reference was divided by the product's pin, used other switches and sat in triode.
+       ``start_ok`` failed on a current budget where the loop had started.
+     - low
+     - The probe is the switch's own low-Vt device. Each gain is taken over its own pin, the reference
+       uses the product's switches, and ``boost_db`` is the comparison at equal headroom. Start-up is
+       judged by the loop's state, and the block's current has its own figure.
+     - ``gain``; ``conv``; ``startup`` and its current row.
+   * - L8
+     - In the forced states the follower sink was in triode (vds 0.099 V against vdsat 0.367 V at ss_hot),
+       so the noise bench's forced state was not the running one.
+     - medium
+     - Followers without body effect (own p-well) at 48 um and wider sinks; the forced-side sink is now
+       saturated at every corner.
+     - ``noise`` at every corner; the sink's margin is in the design notes.
+   * - L9
+     - The self-test cannot see the LO buffer, Cin, the gate coupling capacitors or the followers.
+     - medium
+     - The specified sequence is kept and its coverage listed; an LO-running step is later work.
+     - Fault table in the design notes, each case from ``oppoint`` and ``gain`` runs.
+   * - L10
+     - CI took 182 CPU-minutes at four corners, 62 % in the self-test bench.
+     - medium
+     - One-run self-test deck for the corners, samples and fault; the cut-and-restart case in its own deck
+       at the corners; KLU for the transient decks; a 10 ps largest step for the gain bench.
+     - CPU table in the README from the CI run.
+
+Review of the switch-current loop
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - With 1.8 pF at the amplifier output the loop had 31 to 46 degrees of phase margin (crossover 3.6
+       to 6.5 MHz against a pole near 3.6 MHz at Mp1's gate); a 20 uA load step overshot by 35 % at tt.
+     - high
+     - A 3.2 pF capacitor behind 16 kohm; 91 to 93 degrees over the corners.
+     - ``isw`` at every corner, row ``isw_loop_stability`` (at most 20 %).
+   * - S2
+     - After a cut in step 3 the amplifier integrated Mp1's gate recovery and overshot the bleed; the
+       first strobe of the restarted run read 131 mV from the settled drop at ss_cold.
+     - medium
+     - The hold closes about 150 ns after ``bleed_off`` falls.
+     - ``restart`` at every corner (row ``selftest_restart``).
+   * - S3
+     - The ``ifbw`` bench normalised to its 1 MHz point, where the loop takes back the common-mode half of
+       the test current, and read 829 MHz instead of about 267 MHz at tt.
+     - medium
+     - The sweep starts at 10 MHz and the -3 dB point is taken against the largest response.
+     - ``ifbw`` at every corner.
+   * - S4
+     - Gain times the in-band ratio is fixed by the drop, and the gain spread over the corners is 4.5 dB,
+       so 60 mV at ff_cold and 12 dB at ss_hot cannot both hold with one gm.
+     - high
+     - Padding placed so the cold corners sit past the network's peak and followers without body effect
+       cut the spread to 3.4 dB; the ratio row is still unmet.
+     - Row ``linearity_ratio``: open. IIP3 rows at every corner.
+   * - S5
+     - Mn1 carries 4.8 mA at tt against the plan's 2.4 mA, the bleed is 54 to 65 % against at most 50 %,
+       and the supply power 16.2 mW against the plan's own 15 mW (18 mW is the limit).
+     - medium
+     - Kept: Mn1's current sets the step 3 drop at ff_cold. The follower current went from 0.7 to 0.5 mA
+       each. The budgets stand in ``signoff/pending``.
+     - Row ``power`` (at most 18 mW at tt).
+   * - S6
+     - At ss_hot in step 1 the loop's current source and tail sit 37 to 67 mV in triode, and the follower
+       sink 225 mV.
+     - low
+     - The loop keeps 37 dB of DC gain there. The sink is fixed as in L8.
+     - ``oppoint`` and ``isw`` at ss_hot.

@@ -116,6 +116,11 @@ def read_table(path, names):
 
 
 def tone(t, y, freq, t_start, t_stop):
+    return float(abs(phasor(t, y, freq, t_start, t_stop)))
+
+
+def phasor(t, y, freq, t_start, t_stop):
+    """Complex amplitude of y at freq over a whole number of cycles, phase at the first sample."""
     t, y = _waveform(t, y, "y")
     freq = _positive("freq", freq)
     t_start = _finite("t_start", t_start)
@@ -148,8 +153,7 @@ def tone(t, y, freq, t_start, t_stop):
     if 1.0 / (freq * step) < 8:
         raise MeasureError(f"{1.0 / (freq * step):.2f} samples per period of {freq:g} Hz, need 8")
 
-    phasor = np.sum(yw * np.exp(-2j * np.pi * freq * (tw - tw[0]))) * 2.0 / count
-    return float(abs(phasor))
+    return complex(np.sum(yw * np.exp(-2j * np.pi * freq * (tw - tw[0]))) * 2.0 / count)
 
 
 def db20(ratio):
@@ -179,23 +183,54 @@ def _level(level):
     return pin, fund, im3
 
 
-def iip3(levels):
+def _two_levels(levels):
     if not isinstance(levels, (list, tuple)) or len(levels) != 2:
         raise MeasureError("iip3 needs exactly two levels")
-    (pin_low, fund_low, im3_low), (pin_high, fund_high, im3_high) = sorted(_level(level) for level in levels)
-    rise = pin_high - pin_low
+    low, high = sorted(_level(level) for level in levels)
+    rise = high[0] - low[0]
     if rise < 1.0:
         raise MeasureError(f"input levels differ by {rise:.3f} dB, need at least 1 dB")
+    return low, high, rise
 
+
+def _extrapolate(pin, fund, im3):
+    return pin + (db20(fund) - db20(im3)) / 2
+
+
+def iip3(levels):
+    (pin_low, fund_low, im3_low), (_, fund_high, im3_high), rise = _two_levels(levels)
     im3_slope = (db20(im3_high) - db20(im3_low)) / rise
     fund_slope = (db20(fund_high) - db20(fund_low)) / rise
     if abs(im3_slope - 3.0) > 0.5:
         raise MeasureError(f"IM3 slope {im3_slope:.2f} dB/dB is not third order (clipping or noise)")
 
     return {
-        "iip3_dbm": pin_low + (db20(fund_low) - db20(im3_low)) / 2,
+        "iip3_dbm": _extrapolate(pin_low, fund_low, im3_low),
         "im3_slope": im3_slope,
         "fund_slope": fund_slope,
+    }
+
+
+def iip3_bounded(levels, slope_tolerance=0.5):
+    """IIP3 from two levels, never optimistic when the IM3 slope is off 3.
+
+    Within the tolerance this is iip3(). Outside it, each level is extrapolated
+    alone at slope 3 and the lower figure is taken, because a floor inflates the
+    lower level's IM3 and compression or clipping the upper one's.
+    """
+    slope_tolerance = _positive("slope_tolerance", slope_tolerance)
+    low, high, rise = _two_levels(levels)
+    im3_slope = (db20(high[2]) - db20(low[2])) / rise
+    fund_slope = (db20(high[1]) - db20(low[1])) / rise
+    single = [_extrapolate(*level) for level in (low, high)]
+    cubic = abs(im3_slope - 3.0) <= slope_tolerance
+    return {
+        "iip3_dbm": single[0] if cubic else min(single),
+        "im3_slope": im3_slope,
+        "fund_slope": fund_slope,
+        "cubic": cubic,
+        "iip3_low_dbm": single[0],
+        "iip3_high_dbm": single[1],
     }
 
 

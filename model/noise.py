@@ -31,6 +31,33 @@ def source_density(rs=RS, t0=T0):
     return 4 * BOLTZMANN * t0 * rs
 
 
+def source_temperature(source_out, total_out, total_in, rs=RS):
+    """Noise temperature of the source resistor (K) from one .noise point.
+
+    The source resistor sits in series with the input source, so its density at
+    the input is its output density times inoise over onoise.
+    """
+    source_out = _density("source output noise", source_out)
+    total_out = _density("onoise_spectrum", total_out)
+    total_in = _density("inoise_spectrum", total_in)
+    rs = float(rs)
+    if not math.isfinite(rs) or rs <= 0:
+        raise MeasureError(f"source resistance must be positive, got {rs}")
+    if total_out == 0 or source_out == 0:
+        raise MeasureError("the source makes no output noise")
+    if source_out > total_out * (1 + 1e-9):
+        raise MeasureError(f"source noise {source_out:g} exceeds the total {total_out:g}")
+    return source_out * total_in / total_out / (4 * BOLTZMANN * rs)
+
+
+def check_source_temperature(kelvin, t0=T0, tolerance=0.05):
+    """The RF noise factor is defined against a source at T0, so a source at another temperature is refused."""
+    kelvin = _density("source temperature", kelvin)
+    if abs(kelvin - t0) > tolerance:
+        raise MeasureError(f"the source resistor is at {kelvin:.2f} K, not {t0:g} K")
+    return kelvin
+
+
 def rf_noise_factor(source, others):
     """F_RF = 1 + (output noise of the RF stage) / (output noise of the source)."""
     source = _density("source", source)

@@ -1,5 +1,5 @@
 * Samrix constant-gm bias with start-up
-.subckt samrix_bias vbn vbp vbcml vbsf vdd vss
+.subckt samrix_bias vbn vbcml vbsf vdd vss
 
 * constant-gm loop, K = 4
 XMb1 vbm vbm vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit device, gm = 1/Rs
@@ -14,16 +14,12 @@ XMs2 st vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=
 XMs3 st vbm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds st low in operation
 
 * Mn1 gate reference, 1/100 of Mn1
-XMo1 vbn vpg vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 35 uA
-XMrn vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mn1 replica, same L
-
-* Mp1 gate reference, 1/40 of Mp1
-XMo2 vbp vbm vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 35 uA
-XMrp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Mp1 replica, same L
+XMo1 vbn vpg vdd vdd sky130_fd_pr__pfet_01v8 W=13.5 L=1 nf=3 ad=1.96 as=1.96 pd=15.3 ps=15.3 $ 52 uA
+XMrn vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.4 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4 $ Mn1 replica, same L
 
 * CML and follower references
-XMo3 vbcml vpg vdd vdd sky130_fd_pr__pfet_01v8 W=23 L=1 nf=4 ad=3.34 as=3.34 pd=25.3 ps=25.3 $ 100 uA
-XMrc vbcml vbcml vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 uA reference diode
-XMo4 vbsf vpg vdd vdd sky130_fd_pr__pfet_01v8 W=23 L=1 nf=4 ad=3.34 as=3.34 pd=25.3 ps=25.3 $ 100 uA
-XMrf vbsf vbsf vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 uA reference diode
+XMo3 vbcml vpg vdd vdd sky130_fd_pr__pfet_01v8 W=11.5 L=1 nf=2 ad=1.67 as=1.67 pd=12.7 ps=12.7 $ 50 uA
+XMrc vbcml vbcml vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 uA reference diode, same density as before
+XMo4 vbsf vpg vdd vdd sky130_fd_pr__pfet_01v8 W=11.5 L=1 nf=2 ad=1.67 as=1.67 pd=12.7 ps=12.7 $ 50 uA
+XMrf vbsf vbsf vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 50 uA reference diode, a tenth of a sink
 .ends samrix_bias

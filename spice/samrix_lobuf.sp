@@ -112,7 +112,7 @@ XM17 ota_d ref ota_t vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64
 XM18 g rep ota_t vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as XM17, replica on the inverting side
 XM19 ota_d ota_d vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ mirror load, wide so XM17 keeps its drain headroom
 XM20 g ota_d vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as XM19
-XM21 ota_t vbcml vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the bias diode, 50 uA, lower gm for phase margin
+XM21 ota_t vbcml vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the 50 uA bias diode, lower gm for phase margin
 XC1 g vdd sky130_fd_pr__cap_mim_m3_1 W=38 L=38 $ 3 pF dominant pole
 XM16 vctl g vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 160 uA for the replica and the diode, short so g stays near 0.9 V
 XM15 vctl vctl vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ diode, half a tail unit, keeps vctl low impedance

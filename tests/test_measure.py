@@ -10,7 +10,9 @@ from model.measure import (
     dbm_available,
     decode_word,
     iip3,
+    iip3_bounded,
     nf_ssb_db,
+    phasor,
     read_table,
     spice_number,
     tone,
@@ -110,6 +112,17 @@ def test_tone_two_bins():
     assert tone(T, Y, 30e6, 0, 1e-6) == pytest.approx(0.1, abs=1e-6)
 
 
+def test_phasor_keeps_the_phase():
+    # a sine at phase 0.7 is a cosine at 0.7 - pi/2; the 1/f-grid window start keeps it
+    expected = 0.1 * np.exp(1j * (0.7 - np.pi / 2))
+    assert phasor(T, Y, 30e6, 0, 1e-6) == pytest.approx(expected, abs=1e-6)
+    assert phasor(T, Y, 30e6, 0.2e-6, 0.7e-6) == pytest.approx(expected, abs=1e-6)
+    assert phasor(T, -Y, 30e6, 0, 1e-6) == pytest.approx(-expected, abs=1e-6)
+    assert phasor(T, Y, 10e6, 0, 1e-6) == pytest.approx(-0.3j, abs=1e-6)
+    with pytest.raises(MeasureError, match="cycles"):
+        phasor(T, Y, 10e6, 0, 1.05e-6)
+
+
 def test_tone_inner_window():
     assert tone(T, Y, 10e6, 0.2e-6, 0.7e-6) == pytest.approx(0.3, abs=1e-6)
 
@@ -201,6 +214,43 @@ def test_iip3_rejects_bad_input():
     del incomplete["im3_hi"]
     with pytest.raises(MeasureError):
         iip3([level(-30, 0), incomplete])
+
+
+# iip3_bounded: at slope 3 the same figure as iip3; off it the lower of the two
+# single-level figures. With level(), -30 dBm alone gives -10 dBm, and -28 dBm
+# with an IM3 slope of 4 gives -28 + (-18 + 52) / 2 = -11 dBm, with a slope of 2
+# -28 + (-18 + 56) / 2 = -9 dBm.
+
+def test_iip3_bounded_cubic_is_iip3():
+    levels = [level(-30, 0), level(-28, 2, im3_slope=3.4)]
+    result = iip3_bounded(levels)
+    assert result["cubic"]
+    assert result["iip3_dbm"] == pytest.approx(iip3(levels)["iip3_dbm"], abs=1e-9)
+    assert result["iip3_high_dbm"] == pytest.approx(-10.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("slope, expected, high", [(4.0, -11.0, -11.0), (2.0, -10.0, -9.0)])
+def test_iip3_bounded_takes_the_lower_single_level(slope, expected, high):
+    for levels in ([level(-30, 0), level(-28, 2, im3_slope=slope)],
+                   [level(-28, 2, im3_slope=slope), level(-30, 0)]):
+        result = iip3_bounded(levels)
+        assert not result["cubic"]
+        assert result["iip3_dbm"] == pytest.approx(expected, abs=1e-9)
+        assert result["iip3_low_dbm"] == pytest.approx(-10.0, abs=1e-9)
+        assert result["iip3_high_dbm"] == pytest.approx(high, abs=1e-9)
+        assert result["im3_slope"] == pytest.approx(slope, abs=1e-9)
+        assert result["fund_slope"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_iip3_bounded_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        iip3_bounded([level(-30, 0)])
+    with pytest.raises(MeasureError, match="differ"):
+        iip3_bounded([level(-30, 0), level(-29.5, 0.5)])
+    with pytest.raises(MeasureError):
+        iip3_bounded([level(-30, 0), dict(level(-28, 2), im3_lo="garbled")])
+    with pytest.raises(MeasureError):
+        iip3_bounded([level(-30, 0), level(-28, 2)], slope_tolerance=0)
 
 
 # crossing_share: two 20 ps crossings in a 400 ps period

@@ -5,6 +5,7 @@ import pytest
 
 from model.measure import MeasureError
 from model.noise import (
+    check_source_temperature,
     device_noise,
     gate_slope,
     noise_figure,
@@ -13,6 +14,7 @@ from model.noise import (
     rf_group,
     rf_noise_factor,
     source_density,
+    source_temperature,
     state_weights,
     steering_window,
 )
@@ -23,6 +25,37 @@ SOURCE = 8.0077642e-19
 
 def test_source_density():
     assert source_density() == pytest.approx(SOURCE, rel=1e-7)
+
+
+# source temperature: with a power gain of 4 from the input to the output, a 50 ohm
+# source at 290 K puts 4 SOURCE at the output, and half of a total of 8 SOURCE
+
+def test_source_temperature_known_answer():
+    assert source_temperature(4 * SOURCE, 8 * SOURCE, 2 * SOURCE) == pytest.approx(290.0, rel=1e-6)
+    assert source_temperature(4 * SOURCE, 8 * SOURCE, 2 * SOURCE, rs=25) == pytest.approx(580.0, rel=1e-6)
+
+
+def test_source_at_the_corner_temperature_is_refused():
+    # 85 C makes the source 358.15 / 290 louder, and a gain read the wrong way round reads 16 times off
+    hot = 4 * SOURCE * 358.15 / 290
+    assert source_temperature(hot, 4 * SOURCE + hot, (4 * SOURCE + hot) / 4) == pytest.approx(358.15, rel=1e-6)
+    with pytest.raises(MeasureError, match="358.15 K"):
+        check_source_temperature(source_temperature(hot, 4 * SOURCE + hot, (4 * SOURCE + hot) / 4))
+    with pytest.raises(MeasureError):
+        check_source_temperature(source_temperature(4 * SOURCE, 8 * SOURCE, 32 * SOURCE))
+    assert check_source_temperature(290.02) == pytest.approx(290.02)
+    with pytest.raises(MeasureError):
+        check_source_temperature(289.9)
+
+
+def test_source_temperature_rejects_bad_input():
+    for args in ((0.0, 8 * SOURCE, 2 * SOURCE), (4 * SOURCE, 0.0, 2 * SOURCE), (9 * SOURCE, 8 * SOURCE, 2 * SOURCE),
+                 (4 * SOURCE, 8 * SOURCE, None), (4 * SOURCE, 8 * SOURCE, -2 * SOURCE),
+                 (4 * SOURCE, 8 * SOURCE, float("nan"))):
+        with pytest.raises(MeasureError):
+            source_temperature(*args)
+    with pytest.raises(MeasureError):
+        check_source_temperature("garbled")
 
 
 # F_RF

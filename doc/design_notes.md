@@ -1,7 +1,9 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and the fix that went in.
-The figures come from `signoff sim signoff/samrix.toml BENCH --corner ...` runs on the schematic.
+Failures met while building Samrix, each with its cause and the fix that went in. The figures come
+from `signoff sim signoff/samrix.toml BENCH --corner ...` runs. Those of the first cut were taken on the
+schematic at the first corner set, and those from the switch-current loop on are taken at the five corners
+of the present set, on the schematic unless a note says the core was extracted.
 
 ## Switching pair starved of headroom
 
@@ -60,10 +62,181 @@ The function bench starts from a 200 ns supply ramp. Mn1's gate settles through 
 
 ## IIP3 at ff_cold below the transient's resolution
 
-After the noise rework the IIP3 bench gave no figure at ff_cold: the IM3 slope read 3.67 and 2.66 dB/dB on the two sides. At -45 dBm per tone the IM3 was only about 1.5 to 3 uV, and a rerun of the same deck with a 2 ps instead of a 5 ps largest step moved it by 5 dB, so those bins hold integration error rather than third-order products. Levels 2 dB higher (-43 and -38 dBm) did not help, and ss_cold's clipping margin (12.9 dB at -40 dBm) leaves no room to raise the levels for every corner. The row stays open at ff_cold in `signoff/pending`. The ratio of fundamental to IM3 there puts IIP3 between -6 and -3 dBm, well above the -12 dBm limit, but that is not a figure the bench may print.
+After the noise rework the IIP3 bench gave no figure at the former ff_cold (1.89 V, -40 C), because the IM3
+slope read 3.67 and 2.66 dB/dB. The first note here blamed the transient's resolution, but a rerun of the
+same deck with a 2 ps step moved the IM3 by only 0.1 to 0.6 dB and left the slopes at 3.52 and 2.58, so the
+IM3 there was resolved and simply not cubic between -45 and -40 dBm (the NMOS and PMOS third-order terms
+partly cancel). Withholding the figure was therefore not justified. The benches now print a step check and,
+where the slope leaves 3 within 0.5, the lower of the two single-level extrapolations with both slopes,
+so the figure is never optimistic.
+
+## IM3 swamped by the loop's settling
+
+With the switch-current loop in place the IIP3 benches read IM3 slopes of -1.5 to 0.3 dB/dB on the 5 MHz
+side and gave -12.9 dBm at ss_hot as the worse single-level figure. At ss_cold the -40 dBm IM3 read -90.7,
+-75.2 and -85.4 dBV with largest steps of 5, 2.5 and 1.25 ps, a tighter relative tolerance (1e-4) changed
+nothing and gear integration read -78.6 dBV. Splitting by both tones' phase instead of the first tone's made
+it worse (-16.3 dBm at ss_hot, slopes 0.45 and 1.15), which pointed at products of odd order that do not
+grow with level. The cause was the switch-current loop settling from the operating point (one switch on) to
+the running LO: the switch current moved from 2.366 to 2.322 mA between 30 and 190 ns at tt, which
+modulated the gain and put skirts of the fundamentals on the IM3 bins. The window now opens at 130 ns,
+both tones are inverted in the second run of each level (so the half difference also drops the settling
+itself and every even-order product), and the levels are -42 and -37 dBm, the upper one still 10.9 dB
+below clipping at ss_cold. The slopes then read 3.01 (ss_hot) and 3.03 (ff_hot), with IIP3 of -7.2 and
+-4.9 dBm and a step check of 0.05 dB or less. The step scatter quoted above was taken with the settling in
+the window, so it says nothing about the integration error itself.
 
 ## Crossing runs outside the CI corners
 
 `make crossings` ran the block benches and the gain bench once at three crossings of the specification's ranges (ss at 1.71 V and -40 C with low resistors and capacitors, ff at 1.71 V and 85 C with high and with low passives). Four misses came out, and none is mended yet, so each stands in `signoff/pending`. With fast devices, low resistors, 85 C and 1.71 V the gain falls to 11.94 dB, the LO swing to 0.975 V and the bias block draws 423 uA. At ss and -40 C with low passives the comparator takes 6.64 ns for a node at 0.2 V against the low window. The raw figures are in `doc/crossings.txt`.
 
 One attempt on the comparator at that crossing, doubling the input pair and the tail (8 um each), made it worse: 80 ns at the crossing and 7.4 ns at ss_cold, most likely because the larger gates take more charge from the 18 fF hold capacitors when the tail switches on. It was reverted.
+
+## Switch current set by the constant-gm cell
+
+At the present corners the first cut failed on the schematic (`gain`, `oppoint`, `startup`). The switch
+current came from the constant-gm cell, so it moved as 1/(mu R^2) and the forced drop as 1/(mu R). At
+ss_hot (low poly) the drop reached 1024 mV, `cs` fell to 0.52 V and the gain to 9.0 dB. At ff_cold (high
+poly) the step 3 drop was only 853 mV, so a part with 17 dB of gain read fail, and the step 1 range (603 to
+1024 mV) overlapped the step 3 range (853 to 1344 mV).
+
+The switch current is now set by a loop on the loads' common mode (`samrix_isw`). Two 40 kohm poly
+resistors give the mean of `ifp_i` and `ifn_i`, an amplifier compares it with 7/9 VDD from a poly divider,
+and its output sets the bleed through a PMOS diode (`vbp`) that copies Mp1. The loop holds I_sw R_L at 4/9
+VDD. In a forced state one load carries the whole current and the other none, so their mean and the forced
+drop are the same as when running, whatever the poly or MOS corner. Mn1 keeps its constant-gm bias, so its
+gm stays near 31 mS at every corner, and the bleed takes up the difference (1.1 mA at ff_cold to 4.5 mA at
+ss_hot). Mn1's current sets the step 3 drop (bleed off), so its reference went from 35 uA to 59 uA and Mn1
+to 200 um, and Mp1 to 300 um so that it stays saturated at ss_hot. The `oppoint` bench now reads a step 1
+drop of 737 to 809 mV and a step 3 drop of 1106 to 1491 mV, with a least window margin of 116 mV
+(step 3 at ff_cold). Over 20 mismatch samples at tt the step 1 drop has a sigma of 8.6 mV, against 61 mV
+before, because the real loads are sensed and the reference diodes drop out of it.
+
+## Error amplifier mirror out of headroom
+
+The first error amplifier used a PMOS mirror at L = 2 um. The kit's long PMOS needs about 1.3 V of Vsg for
+3 uA at W/L = 1, so the input pair's drains sat at 0.5 V, the pair went into triode and the loop stalled
+with the common mode 70 to 160 mV off its reference. The mirror is now a low-Vt PMOS at L = 1 um.
+
+## Switch-current loop ringing
+
+With a 1.8 pF capacitor at the amplifier output, the step bench (`isw`, 100 uA more in each load) showed
+42 % overshoot at tt. The second pole sits at Mp1's gate, where Rbp and the Mrp diode drive Cc and Mp1's
+gate capacitance (about 12.7 kohm and 3.5 pF, near 3.6 MHz). Halving the amplifier's tail current and a
+3.2 pF capacitor only brought it to 18 %. A 16 kohm resistor in series with that capacitor puts a zero near
+3 MHz, and the overshoot is now under 0.1 % at every corner, with the half recovery in 31 to 52 ns.
+
+## Loop wind-up after a restart in step 3
+
+While `bleed_off` is high the loop has no hand on the current, so a transmission gate holds the amplifier's
+output on its capacitor. When `bleed_off` falls, Cc and Mp1's gate are still near VDD and take about 100 ns
+to come back through Rbp. With the hold closing at once, the amplifier integrated that recovery and the
+bleed overshot, so a run restarted after a cut in step 3 read its first strobe 131 mV deeper than settled
+at ss_cold (half its window margin). The hold now closes about 150 ns after `bleed_off` falls (an RC on the
+hold's control, emptied at once when `bleed_off` rises), well inside the sequencer's ten IDLE cycles. The
+restart bench reads the restarted step 1 drop within 13 mV of a clean run at tt.
+
+## IF bandwidth bench and the loop
+
+The `ifbw` bench injects a test current at `cs` with one switch forced on, so half of it is common mode,
+which the loop takes back through the bleed below a few MHz. Against its 1 MHz point the bench read 829 MHz
+at tt, an artefact of the loop. The bench now sweeps from 10 MHz and takes the -3 dB point against the
+response's largest value, which can only lower the figure (259 MHz at tt, against 267 MHz with the loop's
+output frozen by a large capacitor).
+
+## Gain spread and the linearity rule
+
+The gain times the in-band ratio I_sw / (RF current per volt at the pin) is fixed by the forced drop and the
+follower's gain, so a gain spread over the corners cannot be traded away. With the drop held, the
+gain goes as gm R_L. The constant-gm cell keeps gm_n near 31 mS at every corner but not in proportion to
+1/R, so the poly corner (R_L 307 ohm hot and low, 388 ohm cold and high) and the network's loss at ss_hot
+spread the gain by 3.4 to 4.5 dB from hot to cold. For 13 dB at ss_hot and 60 mV at the cold corners the
+spread would have to stay under about 2.2 dB. The attempts, each with `gain` and `oppoint`:
+
+| attempt | change | least gain | in-band ratio | what it showed |
+|---|---|---|---|---|
+| 1 | loop on the bleed, Mn1 100 um, Mp1 200 um | 12.5 dB (ss_hot) | about 53 mV at tt | ss_hot low, Mp1 near triode with a 63 % bleed |
+| 2 | Mn1 200 um, Mp1 300 um, padding 0.13 pF | 15.5 dB (ss_hot) | 34 mV (ss_cold) to 52 mV (ss_hot) | more gm per current, gain up and ratio down by the same amount |
+| 3 | constant-gm unit devices at Mn1's length (0.4 um) | not run | not run | gm_n 33.0 mS at ss_hot against 35.6 mS at ss_cold, still not 1/R; reverted |
+| 4 | padding 0.21 pF, so the band sits past the peak when MIM is high (cold corners) | 15.3 dB (ss_hot, extracted) | 41 mV (ss_cold) to 57 mV (ss_hot) | spread down to 3.4 dB |
+| 5 | followers in their own p-well (no body effect), 0.95 instead of 0.8 into 2 pF | as 4 | as 4 | gain up 0.5 dB, ratio unchanged |
+
+The ratio row stays open in `signoff/pending` with its figures. The IIP3 rows, which the ratio is meant to
+protect, are measured directly by the two-tone benches with their own clipping margin.
+
+## Follower sink in triode in the forced states
+
+In a forced state the follower on the low node sat so low that its sink was in triode (vds 0.099 V against a
+vdsat of 0.367 V at ss_hot), so the noise bench's "switch fully on" state was not the running one. The
+followers now sit in their own p-well tied to the source (no body effect) at 48 um, and the sinks are 30 um
+long-channel devices mirrored from a 6 um reference, so the same 0.5 mA has a lower vdsat. The forced-side
+sink is now saturated at every corner, by 11 mV at ss_hot and by 152 mV or more elsewhere.
+
+## Well diode model stalling the supply-ramp bench
+
+With the followers moved into their own p-well, the well's junction to the deep n-well was first modelled
+with the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` (ngspice warns that its IKR is too small and
+disables that effect). The function bench, which starts from a supply ramp, then took more than ten minutes
+for the first 150 ns, against well under 90 s for the same deck without the two diodes. Each junction is now
+a 25 fF estimate to VDD beside the wire estimate, which is what the diode's capacitance amounts to on a
+2 pF output.
+
+## Noise source temperature
+
+The RF group's noise factor was read against `Rrf` at the corner temperature (358 K at 85 C) while the
+switched-state terms used 4 k T0 Rs at 290 K, so the estimate was 0.29 dB optimistic at 85 C. An instance
+`temp` on the bench resistor read back as 317 K at 27 C in .noise, so ngspice does not apply it there. A
+`dtemp` of 16.85 C less the corner temperature reads back as 290.0 K, the bench works out the source's
+temperature from the .noise results and fails if it is more than 0.05 K off 290 K. At ss_hot F_RF moved from
+2.80 to 3.23 and the estimate from 12.91 to 13.13 dB.
+
+## Gain-boost reference
+
+The reference divided its IF by the product's RF pin, although its own pin is 0.81 dB higher at tt, used
+regular-Vt switches and sat in triode with the product's loads. It now uses the product's own switching
+pair, each mixer is divided by its own pin, and `boost_db` compares against the reference with kit resistors
+added in parallel with its loads until its forced drop equals the product's. The same-load comparison is
+printed as `boost_same_load_db`, and both Mn1 currents are printed (the product's read as the inductor
+current with the bleed off).
+
+## Self-test CPU time
+
+The self-test deck ran three sequences (a whole run, a run cut in step 3 and a restart), about 265 s each,
+at every corner and on 20 mismatch samples. The whole run now has its own deck (`selftest`, 123 s at tt),
+which the corners, the mismatch samples and the planted fault use, and the cut-and-restart case has its own
+deck and row (`restart`) at the five corners. A largest step of 100 ps instead of 50 ps gave the same word
+and levels and no saving, because the LO's edges set the step. The KLU solver gave identical levels in
+about three quarters of the time, so the transient decks that need no .noise use it.
+
+## Drawing the core
+
+The kit's MIM generator clamps a side at 30 um and the KLayout deck refuses sides over 40 um, so Cin (45 um)
+and Cc (35 um) are drawn as 2 by 2 units of 22.5 um and 2 units of 24.75 um with the same area. The stacked
+load capacitors' plates needed 1.6 um between them, the dummies' lone gate pads were below the metal1 area
+rule, and several metal3 and metal4 spacing, area and enclosure faults near the capacitors were fixed by
+spacing or padding. With unequal row heights the Mn1 and Mp1 drain buses touched, so they now land on
+separate via columns of one metal3 strip. The first drawing put 121 fF on `gmd` and 32 fF on `cs`; keeping
+the generator's metal1 only on the via half of each stripe brought them to 76 fF and 19 fF. The loads are two
+series segments each, drawn P N N P between dummies, so the end contacts are about 41 % of each load
+instead of 20 %.
+
+## What the self-test can and cannot see
+
+The self-test reads only the load nodes with the LO buffer forced. Each case below was run with `oppoint`
+and `gain` at tt on a copy of the schematic with the fault put in (2.44 GHz, 20 mismatch samples off).
+
+| fault | step 1 / step 3 drop | self-test | gain |
+|---|---|---|---|
+| none | 774 / 1408 mV | pass | 18.5 dB |
+| LO buffer stage 2 tail dead | 774 / 1408 mV | pass, not seen | none, the pair is never steered |
+| Cin open (8 fF left) | 774 / 1408 mV | pass, not seen | 5.0 dB |
+| Cc open (Mp1 gate off the pin) | 774 / 1408 mV | pass, not seen | 14.8 dB |
+| one gate coupling capacitor open | 774 / 1408 mV | pass, not seen | none, the pair is never steered |
+| one IF follower dead | 774 / 1408 mV | pass, not seen | 13.6 dB |
+| switch-current amplifier tail dead | 0 / 1408 mV | fail, step 1 | -38.9 dB |
+| Mp1 open | 1408 / 1408 mV | fail, step 1 | 9.4 dB |
+| `force_n` input tied low (planted fault) | | fail (`selftest` row) | |
+
+The self-test therefore covers the bias of the core, the switch-current loop, the bleed and the force paths,
+but not the LO path, the RF coupling capacitors or the followers. A step with the LO running, reading the
+IF at the comparator, would see those and is later work.
