@@ -86,7 +86,7 @@ below clipping at ss_cold. The slopes then read 3.01 (ss_hot) and 3.03 (ff_hot),
 -4.9 dBm and a step check of 0.05 dB or less. The step scatter quoted above was taken with the settling in
 the window, so it says nothing about the integration error itself.
 
-## Crossing runs outside the CI corners
+## Crossing runs outside the CI corners (first cut)
 
 `make crossings` ran the block benches and the gain bench once at three crossings of the specification's ranges (ss at 1.71 V and -40 C with low resistors and capacitors, ff at 1.71 V and 85 C with high and with low passives). Four misses came out, and none is mended yet, so each stands in `signoff/pending`. With fast devices, low resistors, 85 C and 1.71 V the gain falls to 11.94 dB, the LO swing to 0.975 V and the bias block draws 423 uA. At ss and -40 C with low passives the comparator takes 6.64 ns for a node at 0.2 V against the low window. The raw figures are in `doc/crossings.txt`.
 
@@ -240,3 +240,13 @@ and `gain` at tt on a copy of the schematic with the fault put in (2.44 GHz, 20 
 The self-test therefore covers the bias of the core, the switch-current loop, the bleed and the force paths,
 but not the LO path, the RF coupling capacitors or the followers. A step with the LO running, reading the
 IF at the comparator, would see those and is later work.
+
+## Crossing runs with the switch-current loop
+
+`make crossings` ran again on the extracted core at five crossings: ss, 1.71 V, -40 C with low passives; ff,
+1.71 V, 85 C with high and with low passives; ff, 1.89 V, -40 C with low passives; and ss, 1.71 V, 85 C with
+high passives. The gain at ff, 1.71 V, 85 C with low passives is now 15.38 dB (11.94 dB before) and the bias
+block draws 289 uA there (423 uA before), after its CML and follower references went from 100 to 50 uA.
+The comparator still takes 6.64 ns at ss, -40 C with low passives and the LO swing is still 0.975 V at ff,
+1.71 V, 85 C with low passives, so both stay in `signoff/pending`. The in-band linearity ratio reads 41 to
+50 mV at the crossings, as at the CI corners. The raw figures are in `doc/crossings.txt`.
