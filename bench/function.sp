@@ -52,7 +52,7 @@ Cifn ifn 0 2p
 
 * KLU solves these transients about a quarter faster than the default sparse solver.
 .options klu
-* A 10 ps largest step reads the gain within 0.02 dB of a 5 ps one, in two thirds of the time.
+* A 10 ps largest step reads the gain within 0.02 dB of a 5 ps one at tt, and costs less CPU.
 .tran 10p {t_stop} {t_window} 10p
 
 .control

@@ -54,7 +54,7 @@ XMprobe pd pg ps 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=6.4 pd
 .control
 save v(vdd) v(ifp) v(ifn) v(rf) i(vdd) l.xip.xind.l1#branch v(xip.ifp_i) v(xip.ifn_i) v(xip.cs) v(xip.lop_g) v(xip.lon_g)
 save @m.xmprobe.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-* A 10 ps largest step reads the gain within 0.02 dB of a 5 ps one, in two thirds of the time.
+* A 10 ps largest step reads the gain within 0.02 dB of a 5 ps one at tt, and costs less CPU.
 tran 10p 130n 30n 10p
 
 meas tran idd avg i(vdd) from=30n to=130n
