@@ -13,8 +13,8 @@ XMs1 vpg st vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 XMs2 st vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
 XMs3 st vbm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds st low in operation
 
-* Mn1 gate reference, 1/100 of Mn1
-XMo1 vbn vpg vdd vdd sky130_fd_pr__pfet_01v8 W=13.5 L=1 nf=3 ad=1.96 as=1.96 pd=15.3 ps=15.3 $ 52 uA
+* Mn1 gate reference, 1/83 of Mn1
+XMo1 vbn vpg vdd vdd sky130_fd_pr__pfet_01v8 W=13.5 L=1 nf=3 ad=1.96 as=1.96 pd=15.3 ps=15.3 $ 59 uA, sets Mn1's current and with it the step 3 drop
 XMrn vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.4 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4 $ Mn1 replica, same L
 
 * CML and follower references

@@ -2,11 +2,11 @@
 .subckt samrix_isw ifp_i ifn_i vbp vbcml bleed_off vdd vss
 
 * load common-mode sense
-XRs1 ifp_i cm vss sky130_fd_pr__res_high_po_1p41 L=40 $ about 40 kohm, 0.1 % of the load current
+XRs1 ifp_i cm vss sky130_fd_pr__res_high_po_1p41 L=40 $ about 9.5 kohm, so a forced state passes some 40 uA between the loads
 XRs2 ifn_i cm vss sky130_fd_pr__res_high_po_1p41 L=40 $ as XRs1
 
 * reference, 23/30 of VDD: forced drop 7/15 VDD
-XRr1 vdd ref1 vss sky130_fd_pr__res_high_po_1p41 L=6 $ seven of thirty units on top, 10 uA
+XRr1 vdd ref1 vss sky130_fd_pr__res_high_po_1p41 L=6 $ seven of thirty 1.7 kohm units on top, 36 uA
 XRr2 ref1 ref2 vss sky130_fd_pr__res_high_po_1p41 L=6 $ divider unit
 XRr3 ref2 ref3 vss sky130_fd_pr__res_high_po_1p41 L=6 $ divider unit
 XRr4 ref3 ref4 vss sky130_fd_pr__res_high_po_1p41 L=6 $ divider unit

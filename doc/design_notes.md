@@ -100,10 +100,10 @@ ss_hot (low poly) the drop reached 1024 mV, `cs` fell to 0.52 V and the gain to 
 poly) the step 3 drop was only 853 mV, so a part with 17 dB of gain read fail, and the step 1 range (603 to
 1024 mV) overlapped the step 3 range (853 to 1344 mV).
 
-The switch current is now set by a loop on the loads' common mode (`samrix_isw`). Two 40 kohm poly
-resistors give the mean of `ifp_i` and `ifn_i`, an amplifier compares it with 7/9 VDD from a poly divider,
-and its output sets the bleed through a PMOS diode (`vbp`) that copies Mp1. The loop holds I_sw R_L at 4/9
-VDD. In a forced state one load carries the whole current and the other none, so their mean and the forced
+The switch current is now set by a loop on the loads' common mode (`samrix_isw`). Two 9.5 kohm poly
+resistors give the mean of `ifp_i` and `ifn_i`, an amplifier compares it with 23/30 VDD from a poly divider,
+and its output sets the bleed through a PMOS diode (`vbp`) that copies Mp1. The loop holds I_sw R_L at 7/15
+VDD (4/9 in the first version). In a forced state one load carries the whole current and the other none, so their mean and the forced
 drop are the same as when running, whatever the poly or MOS corner. Mn1 keeps its constant-gm bias, so its
 gm stays near 31 mS at every corner, and the bleed takes up the difference (1.1 mA at ff_cold to 4.5 mA at
 ss_hot). Mn1's current sets the step 3 drop (bleed off), so its reference went from 35 uA to 59 uA and Mn1
@@ -168,9 +168,11 @@ protect, are measured directly by the two-tone benches with their own clipping m
 
 In a forced state the follower on the low node sat so low that its sink was in triode (vds 0.099 V against a
 vdsat of 0.367 V at ss_hot), so the noise bench's "switch fully on" state was not the running one. The
-followers now sit in their own p-well tied to the source (no body effect) at 48 um, and the sinks are 30 um
-long-channel devices mirrored from a 6 um reference, so the same 0.5 mA has a lower vdsat. The forced-side
-sink is now saturated at every corner, by 11 mV at ss_hot and by 152 mV or more elsewhere.
+followers now sit in their own p-well tied to the source (no body effect) at 48 um, and the sinks are 48 um
+devices at L = 0.5 um, mirrored ten to one from a 4.8 um reference at 50 uA, so the same 0.5 mA has a lower
+vdsat. A first try with 30 um sinks was saturated by 11 mV at ss_hot, and 22 mV in triode once the forced
+drop went to 7/15 VDD. With 48 um the forced-side sink is saturated at every corner, by 32 mV at ss_hot and
+by 146 mV or more elsewhere (operating point in the forced state, schematic).
 
 ## Well diode model stalling the supply-ramp bench
 
