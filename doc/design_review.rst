@@ -185,8 +185,9 @@ Review of the first landing
        about 49 mV at ss_cold.
      - high
      - ``oppoint`` now reads the RF current per volt at 2.40, 2.44 and 2.48 GHz and keeps the largest. The
-       ratio is below 60 mV at some corners, because gain times ratio is fixed by the drop and the gain
-       spreads over the corners (design notes, "Gain spread and the linearity rule").
+       ratio is below 60 mV at every corner (36.8 mV at ff_cold to 57.6 mV at ss_hot), because gain times
+       ratio is fixed by the drop and the gain spreads over the corners (design notes, "Gain spread and the
+       linearity rule").
      - Row ``linearity_ratio``: open, with its figures in ``signoff/pending``. IIP3 is read directly by
        ``iip3_sch`` and ``iip3``.
    * - L5

@@ -6,8 +6,11 @@ stage's 2 pF sampling capacitors. The transconductor is an NMOS common-source de
 PMOS stacked on it, which bleeds part of the current away from the switches and adds its own gm. A lumped
 10 nH inductor (Q 8) between the transconductor drain (`gmd`) and the switches' common source (`cs`)
 resonates the capacitance of both nodes. A CML buffer drives the switches from a 600 mV bench LO, source
-followers drive the IF pins, and a constant-gm cell biases everything. For production test, a StrongARM
-comparator and a SystemVerilog sequencer freeze the LO in three states and shift out a 12-bit pass/fail word.
+followers drive the IF pins, and a constant-gm cell biases the transconductor, the LO buffer and the
+followers. A loop on the loads' common mode sets the bleed, so the switch current times the load is a
+fixed fraction of VDD (7/15) at every corner. For production test, a StrongARM comparator and a
+SystemVerilog sequencer freeze the LO in three states and shift out a 12-bit pass/fail word. The mixer
+core is drawn in Magic and simulated from its extraction.
 
 ```
             vdd
@@ -19,69 +22,126 @@ comparator and a SystemVerilog sequencer freeze the LO in three states and shift
                 vss                        lop_g lon_g
                                                  |
   lop/lon (600 mVpp) --> [CML LO buffer, 2 stages] <-- force_p, force_n
-  [constant-gm bias + start-up] --> vbn vbp vbcml vbsf
+  [constant-gm bias + start-up] --> vbn vbcml vbsf
+  ifp_i/ifn_i common mode, 23/30 VDD --> [switch-current loop] --> vbp (held while bleed_off)
   ifp_i/ifn_i, vwin_hi/vwin_lo --> [selector + StrongARM] --> comp_out --> [sequencer] --> test_sdo
   test_en, test_clk --> [sequencer] --> force_p force_n bleed_off sel_node sel_win comp_clk
 ```
 
 ## Results
 
-The figures below come from one `signoff run signoff/samrix.toml` on this machine (8 cores), the same
-run that `make test` makes in CI. Every figure is from ngspice on the schematic with estimated wire
-loads, because the core is not drawn yet. No figure comes from the model, which is not built yet.
-Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
+The figures below come from one CI run on this machine (8 cores): `.ci/run` in a fresh clone of this
+commit's design with an empty HOME, which ran pytest (118 passed), then `signoff run` on `signoff/core.toml`
+(SIGNOFF PASS) and on `signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted fault. The mixer
+core is simulated from its capacitance-only extraction in every row that the specification takes on the
+extracted core (gain, IF bandwidth, offset) and in the stretch IIP3 row. The binding IIP3 row keeps the
+schematic core, and the other blocks are schematics with estimated wire loads. No figure comes from the
+model, which is not built yet. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C, low poly and MIM),
+ss_cold (1.71 V, -40 C, high), ff_cold (1.71 V, -40 C, high) and ff_hot (1.89 V, 85 C, low).
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| conversion gain, 2.40 to 2.48 GHz | at least 12 dB | 14.49 dB | ss_hot, 2.40 GHz | schematic | met |
-| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 12.64 dB | ss_hot | schematic, frozen-state estimate | met |
-| IIP3, tones at 10 and 15 MHz IF | at least -12 dBm | -9.50 dBm, none at ff_cold | ss_cold | schematic | open at ff_cold |
-| IF -3 dB bandwidth into 2 pF | at least 40 MHz | 230 MHz | ss_hot | schematic | met |
-| IF DC offset, 20 mismatch samples | within 30 mV | 13.3 mV | tt | schematic | met |
-| supply power | at most 18 mW | 14.56 mW | tt | schematic | met |
-| self-test word reads pass | pass | pass | every corner | schematic with the RTL in Icarus | met |
-| self-test over 20 mismatch samples | pass | pass | tt | schematic with the RTL in Icarus | met |
-| whole IP from a supply ramp, gain at 2.44 GHz | at least 12 dB | 14.64 dB | ss_hot | schematic | met |
+| conversion gain, 2.40 to 2.48 GHz | at least 12 dB | 14.89 dB (up to 18.78 dB) | ss_hot, 2.48 GHz | extracted core | met |
+| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 13.32 dB | ss_hot | schematic, frozen-state estimate | met |
+| IIP3, tones at 10 and 15 MHz IF | at least -12 dBm | -7.11 dBm (slope 3.02) | ss_hot | schematic core | met |
+| IF -3 dB bandwidth into 2 pF | at least 40 MHz | 221 MHz | ss_cold | extracted core | met |
+| IF DC offset, 20 mismatch samples | within 30 mV | -13.0 mV | tt | extracted core | met |
+| supply power | at most 18 mW | 15.95 mW | tt | extracted core | met |
+| self-test word reads pass | pass | pass | every corner | transistors with the RTL in Icarus | met |
+| self-test over 20 mismatch samples | pass | pass | tt | transistors with the RTL in Icarus | met |
+| whole IP from a supply ramp, gain at 2.44 GHz | at least 12 dB | 14.99 dB (17.58 dB at tt) | ss_hot | extracted core | met |
+| LO swing loop, overshoot of a step recovery | at most 20 % | 10.5 % | ss_cold | schematic | met |
 | bias start-up from a 100 us ramp | starts | starts | every corner | schematic | met |
 | model against transistor gain | within 1.5 dB | none | | model not built | open |
 | sequencer bench, reset test, flow | | none | | not built | open |
-| gain boost over the reference core (stretch) | at least 3 dB | 7.40 dB | tt | schematic | met |
-| IIP3 after extraction (stretch) | at least -12 dBm | not measured on an extraction | | core not drawn | open |
+| gain boost over the reference core (stretch) | at least 3 dB | 15.27 dB at equal headroom, 11.61 dB with the same loads | tt | extracted core | met |
+| IIP3 after extraction (stretch) | at least -12 dBm | -6.73 dBm (slope 2.33, worse single level) | ff_cold | extracted core | met |
 
-Our own rows from the design review are in the same run: every comparator decision right and the slowest
-within 4.13 ns (ss_cold, budget 5 ns), LO swing loop overshoot at most 11.9 % (ff_cold), I_sw / (gm_n + gm_p)
-at least 90.7 mV (ss_cold, rule 60 mV), and the forced load node at least 30.6 mV from both self-test windows
-(ff_cold). At ff_cold the IIP3 bench gives no figure, because the IM3 products there are too small for the
-transient to resolve and do not rise at 3 dB/dB between the two levels (see `signoff/pending`).
-The planted fault (the LO buffer's `force_n` input tied low) makes the self-test row fail, as it must.
+Our own rows from the design reviews are in the same run:
 
-The figures are those of the whole CI run on this machine (`.ci/run` in a fresh clone with an empty HOME:
-pytest, then the sign-off with its planted fault), which took 1662 s, about 28 minutes, and ended SIGNOFF
-OPEN. In that run one whole-IP transient, the `function` bench at tt (1.2 us from a supply ramp at a 5 ps
-step), took 306 s of wall time, with other simulations beside it on the 8 cores.
+| row | limit | worst figure | where |
+|---|---|---|---|
+| comparator decisions and slowest decision | all right, at most 5 ns | all right, 4.13 ns | ss_cold |
+| switch-current loop, overshoot of a 100 uA step recovery | at most 20 % | 0.21 % | ff_hot |
+| bias block current | at most 400 uA | 306 uA | ss_hot |
+| forced node's distance from the self-test windows | at least 100 mV | 131.5 mV (step 3) | ff_cold |
+| mismatch sigma of the step 1 forced drop, 20 samples | at most 25 mV | 8.1 mV | tt |
+| self-test cut in step 3 and restarted | pass | pass | every corner |
+| IM3 move with the largest step halved | at most 0.5 dB | 0.27 dB | ff_cold |
+| switch current over the in-band RF current per volt | at least 60 mV | 36.8 mV (57.6 mV at ss_hot) | ff_cold, unmet and listed in `signoff/pending` |
+
+The binding IIP3 row reads -7.11 dBm (ss_hot) to -4.85 dBm (ff_hot), with IM3 slopes of 2.56 to 3.02 between
+-42 and -37 dBm per tone and at least 11.9 dB between the upper level and clipping. Where the slope is
+off 3 by more than 0.5 the bench prints the worse single-level figure instead. The planted faults are
+caught: the LO buffer's `force_n` input tied low fails the `selftest` row at every corner, and the B halves
+of the switching pair taken to the wrong load in the drawing script fail LVS in `signoff/core.toml`. The
+drawn core is 10 644 um2.
+
+### Extracted core against schematic
+
+The same benches run on the schematic core (`signoff sim signoff/samrix.toml gain ifbw offset
+--schematic`, on this machine after the CI run) give the comparison below. The schematic core carries no
+wire estimates at `gmd` and `cs`, because the extraction replaces them.
+
+| figure | extracted core (CI run) | schematic core |
+|---|---|---|
+| gain, least and most over corners and band | 14.89 to 18.78 dB | 15.31 to 19.64 dB |
+| IF -3 dB bandwidth, least and most | 221 to 336 MHz | 230 to 354 MHz |
+| IF DC offset over 20 samples at tt | -13.0 to 8.8 mV | -10.6 to 7.5 mV |
+
+The extraction adds about 60 fF at `gmd` and 10 fF at `cs` against the old estimates, and costs 0.4 to
+0.9 dB of gain. `make crossings` ran the block benches and the gain bench once at five crossings outside the
+CI corners (`doc/crossings.txt`). Two misses stay listed in `signoff/pending`: the comparator takes 6.64 ns
+at ss, 1.71 V, -40 C with low passives, and the LO swing is 0.975 V at ff, 1.71 V, 85 C with low passives.
+
+### CPU time
+
+The CI run took 2292 s of wall time (38 minutes) and 16 349 s of user time (272 CPU-minutes) with up to 8
+simulations side by side. That is over the project's budget of 150 CPU-minutes, and on a 2-core machine
+the run would come near the 120-minute limit, so the budget stands in `signoff/pending`. The table sums
+the wall time of each single-threaded run (folder creation to its last file) in that CI run, which is close
+to its CPU time when every core is busy.
+
+| bench | runs | minutes | seconds per run |
+|---|---|---|---|
+| `selftest` | 25 (5 corners, 20 samples) | 75.8 | 182 |
+| `iip3` (extracted core) | 5 | 43.7 | 525 |
+| `iip3_sch` (schematic core, with the step check) | 5 | 42.5 | 510 |
+| `function` | 5 | 29.9 | 358 |
+| `restart` | 5 | 24.4 | 292 |
+| `selftest` under the planted fault | 5 | about 17 | about 200 |
+| `noise` | 5 | 15.8 | 190 |
+| `gain` | 16 | 11.5 | 43 |
+| `offset` | 20 | 8.4 | 25 |
+| `conv`, `oppoint`, `lobuf`, `comp`, `isw`, `ifbw`, `startup` | 51 | 4.2 | |
+| `signoff/core.toml` and pytest | | under 1 | |
+
 
 ## Using it
 
 ```
-make        # every bench once at tt, no mismatch, and the results table
-make test   # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
+make            # every bench once at tt, no mismatch, and the results table
+make test       # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
+make layout     # the drawn core, build/layout/samrix_core.gds, from layout/samrix_core.tcl
 make crossings  # block benches at corners outside CI; writes doc/crossings.txt
+make doc/samrix_core.png  # the picture of the drawn core (needs the klayout Python module)
 ```
 
 The project needs `signoff`, the sign-off tool that judges every row of the specification against the
 benches. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the list of open items in `signoff/pending`, which `make test` prints. The other tools are
-ngspice (with XSPICE d_cosim), Icarus Verilog, GNU make and Python 3 with NumPy and pytest, and the SKY130
-PDK under `$PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`.
+ngspice (with XSPICE d_cosim), Icarus Verilog, Magic and Netgen, GNU make and Python 3 with NumPy and
+pytest, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the analog top `samrix.sp` |
-| `bench/` | ngspice decks, their post-processing scripts and the noise command bench |
+| `bench/` | ngspice decks, their post-processing scripts, and the noise and schematic-core IIP3 command benches |
+| `layout/` | the Magic script that draws the core, and the script that renders its picture |
 | `model/` | measurement code (FFT, IIP3, noise combination, word decoding) |
 | `rtl/` | the sequencer and its flat wrapper for d_cosim |
-| `signoff/` | `samrix.toml`, the locked limits it includes, and `pending` |
+| `signoff/` | `samrix.toml`, the locked limits it includes, `core.toml` for the drawn core, and `pending` |
 | `tests/` | pytest tests of the measurement code, and planted faults under `faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, crossing figures and the picture of the drawn core |

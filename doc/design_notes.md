@@ -134,7 +134,7 @@ to come back through Rbp. With the hold closing at once, the amplifier integrate
 bleed overshot, so a run restarted after a cut in step 3 read its first strobe 131 mV deeper than settled
 at ss_cold (half its window margin). The hold now closes about 150 ns after `bleed_off` falls (an RC on the
 hold's control, emptied at once when `bleed_off` rises), well inside the sequencer's ten IDLE cycles. The
-restart bench reads the restarted step 1 drop within 13 mV of a clean run at tt.
+restart bench reads the restarted step 1 drop within 18 mV of a clean run at tt (795 against 813 mV, CI run).
 
 ## IF bandwidth bench and the loop
 
