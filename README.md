@@ -30,9 +30,10 @@ core is drawn in Magic and simulated from its extraction.
 
 ## Results
 
-The figures below come from one CI run on this machine (8 cores): `.ci/run` in a fresh clone of this
-commit's design with an empty HOME, which ran pytest (118 passed), then `signoff run` on `signoff/core.toml`
-(SIGNOFF PASS) and on `signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted fault. The mixer
+The figures below come from one CI run on this machine (8 cores): `.ci/run` in a fresh clone with an empty
+HOME, which ran pytest (118 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
+`signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted fault. The commits after that run
+change only comments, documents and the project's own rows of `signoff/pending`. The mixer
 core is simulated from its capacitance-only extraction in every row that the specification takes on the
 extracted core (gain, IF bandwidth, offset) and in the stretch IIP3 row. The binding IIP3 row keeps the
 schematic core, and the other blocks are schematics with estimated wire loads. No figure comes from the
@@ -75,7 +76,9 @@ The binding IIP3 row reads -7.11 dBm (ss_hot) to -4.85 dBm (ff_hot), with IM3 sl
 off 3 by more than 0.5 the bench prints the worse single-level figure instead. The planted faults are
 caught: the LO buffer's `force_n` input tied low fails the `selftest` row at every corner, and the B halves
 of the switching pair taken to the wrong load in the drawing script fail LVS in `signoff/core.toml`. The
-drawn core is 10 644 um2.
+drawn core is 10 644 um2 (117.0 um by 91.0 um, below).
+
+![The drawn mixer core](doc/samrix_core.png)
 
 ### Extracted core against schematic
 
