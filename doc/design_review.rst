@@ -270,11 +270,12 @@ Review of the switch-current loop
      - Row ``linearity_ratio``: open. IIP3 rows at every corner.
    * - S5
      - Mn1 carries 4.8 mA at tt against the plan's 2.4 mA, the bleed is 54 to 65 % against at most 50 %,
-       and the supply power 16.2 mW against the plan's own 15 mW (18 mW is the limit).
+       and the supply power 16.9 mW against the plan's own 15 mW (18 mW is the limit).
      - medium
      - Kept: Mn1's current sets the step 3 drop at ff_cold. The follower current went from 0.7 to 0.5 mA
        each. The budgets stand in ``signoff/pending``.
-     - Row ``power`` (at most 18 mW at tt).
+     - Row ``power`` (at most 18 mW at tt): 15.95 mW in the CI run, after the follower and bias reference
+       currents were cut.
    * - S6
      - At ss_hot in step 1 the loop's current source and tail sit 37 to 67 mV in triode, and the follower
        sink 225 mV.

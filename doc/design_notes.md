@@ -108,9 +108,9 @@ drop are the same as when running, whatever the poly or MOS corner. Mn1 keeps it
 gm stays near 31 mS at every corner, and the bleed takes up the difference (1.1 mA at ff_cold to 4.5 mA at
 ss_hot). Mn1's current sets the step 3 drop (bleed off), so its reference went from 35 uA to 59 uA and Mn1
 to 200 um, and Mp1 to 300 um so that it stays saturated at ss_hot. The `oppoint` bench now reads a step 1
-drop of 737 to 809 mV and a step 3 drop of 1106 to 1491 mV, with a least window margin of 116 mV
-(step 3 at ff_cold). Over 20 mismatch samples at tt the step 1 drop has a sigma of 8.6 mV, against 61 mV
-before, because the real loads are sensed and the reference diodes drop out of it.
+drop of 772 to 848 mV and a step 3 drop of 1122 to 1493 mV at the five corners, with a least window margin of
+131.5 mV (step 3 at ff_cold, CI run). Over 20 mismatch samples at tt the step 1 drop has a sigma of 8.1 mV,
+against 61 mV before, because the real loads are sensed and the reference diodes drop out of it.
 
 ## Error amplifier mirror out of headroom
 
