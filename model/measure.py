@@ -198,17 +198,11 @@ def _extrapolate(pin, fund, im3):
 
 
 def iip3(levels):
-    (pin_low, fund_low, im3_low), (_, fund_high, im3_high), rise = _two_levels(levels)
-    im3_slope = (db20(im3_high) - db20(im3_low)) / rise
-    fund_slope = (db20(fund_high) - db20(fund_low)) / rise
-    if abs(im3_slope - 3.0) > 0.5:
-        raise MeasureError(f"IM3 slope {im3_slope:.2f} dB/dB is not third order (clipping or noise)")
-
-    return {
-        "iip3_dbm": _extrapolate(pin_low, fund_low, im3_low),
-        "im3_slope": im3_slope,
-        "fund_slope": fund_slope,
-    }
+    """IIP3 from two levels whose IM3 rises at 3 dB/dB within 0.5; refused otherwise."""
+    result = iip3_bounded(levels)
+    if not result["cubic"]:
+        raise MeasureError(f"IM3 slope {result['im3_slope']:.2f} dB/dB is not third order (clipping or noise)")
+    return {name: result[name] for name in ("iip3_dbm", "im3_slope", "fund_slope")}
 
 
 def iip3_bounded(levels, slope_tolerance=0.5):
