@@ -52,8 +52,9 @@ Cifn ifn 0 2p
 
 * KLU solves these transients about a quarter faster than the default sparse solver.
 .options klu
-* A 10 ps largest step reads the gain within 0.02 dB of a 5 ps one at tt, and costs less CPU.
-.tran 10p {t_stop} {t_window} 10p
+* A 20 ps largest step reads the gain within 0.05 dB of a 10 ps one at tt and ss_hot,
+* and the LO edges still get five steps each.
+.tran 20p {t_stop} {t_window} 20p
 
 .control
 save v(vdd) v(ifp) v(ifn) v(rf) i(vdd) l.xip.xind.l1#branch

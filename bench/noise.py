@@ -12,8 +12,8 @@ from model.measure import MeasureError, crossing_share, db20, read_table, spice_
 
 F_IF = 10e6
 LO_MID_BELOW_VDD = 0.45
-STEER_CURRENT = 1e-3
-STEER_STEP = 4e-6
+STEER_CURRENT = 0.6e-3
+STEER_STEP = 8e-6
 EMF = 5e-3
 FORCE = {"force_p": (1, 0), "force_n": (0, 1), "cross": (0, 0)}
 
@@ -154,7 +154,7 @@ Vlon lon_s 0 PULSE({{vdd-0.3}} {{vdd-0.6}} 0 100p 100p {{tlo/2-100p}} {{tlo}})
 
 .control
 save v(rf_s) v(rf) v(ifp) v(ifn) v(xip.lop_g) v(xip.lon_g)
-tran 5p 130n 30n 5p
+tran 5p 130n 30n 10p
 let ifd = v(ifp) - v(ifn)
 let vdg = v(xip.lop_g) - v(xip.lon_g)
 linearize ifd v(rf_s) v(rf) vdg

@@ -16,5 +16,12 @@ Samrix self-test cut in step 3 and restarted, with the sequencer in Icarus
 Ven en_s 0 PWL(0 0 {t_run1} 0 {t_run1+1n} {vdd}
 + {t_abort} {vdd} {t_abort+1n} 0 {t_run2} 0 {t_run2+1n} {vdd})
 
+* LO muted, as in the selftest deck
+Vlop lop_s 0 {vdd-0.45}
+Vlon lon_s 0 {vdd-0.45}
+
 .include $ROOT/bench/selftest.inc
+
+* The largest step must stay below the sequencer's output delay in seq_cosim.inc.
+.tran 250p {t_stop} 0 250p
 .end

@@ -1,17 +1,11 @@
 * Samrix self-test bench body, shared by the selftest and restart decks
-.param frf=2.44g
-.param flo={frf - 10e6}
-.param tlo={1/flo}
-
 * supply
 Vdd vdd 0 {vdd}
 
 * RF pin terminated
 Rrf rf 0 50
 
-* LO, 600 mV p-p differential from 50 ohm per side
-Vlop lop_s 0 PULSE({vdd-0.6} {vdd-0.3} 0 100p 100p {tlo/2-100p} {tlo})
-Vlon lon_s 0 PULSE({vdd-0.3} {vdd-0.6} 0 100p 100p {tlo/2-100p} {tlo})
+* LO from 50 ohm per side, its sources in the deck
 Rlop lop_s lop 50
 Rlon lon_s lon 50
 
@@ -38,8 +32,6 @@ Cifn ifn 0 2p
 
 * KLU solves these transients about a quarter faster than the default sparse solver.
 .options klu
-* The largest step must stay below the sequencer's output delay in seq_cosim.inc.
-.tran 50p {t_stop}
 
 .control
 save v(vdd) v(test_en) v(test_clk) v(test_sdo) v(comp_clk) v(bleed_off) v(xip.ifp_i) v(xip.ifn_i) v(vwin_hi) v(vwin_lo)

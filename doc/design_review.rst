@@ -163,7 +163,7 @@ Review of the first landing
        hot with high poly and never showed it.
      - high
      - The corners now pair each MOS corner with its worst poly corner. A loop on the loads' common mode
-       sets the bleed, so I_sw R_L is 4/9 VDD at every corner (``samrix_isw``).
+       sets the bleed, so I_sw R_L is 7/15 VDD at every corner (``samrix_isw``).
      - ``gain`` at 2.40, 2.44 and 2.48 GHz at every corner; ``isw`` (row ``isw_loop_stability``);
        ``make crossings``.
    * - L2
@@ -228,8 +228,12 @@ Review of the first landing
      - CI took 182 CPU-minutes at four corners, 62 % in the self-test bench.
      - medium
      - One-run self-test deck for the corners, samples and fault; the cut-and-restart case in its own deck
-       at the corners; KLU for the transient decks; a 10 ps largest step for the gain bench.
-     - CPU table in the README from the CI run.
+       at the corners; KLU for the transient decks; a 10 ps largest step for the gain bench. That still
+       took 272 CPU-minutes at five corners with the extraction, so the self-test and restart decks now
+       run with the LO muted (the held buffer makes the word independent of it), with one LO-running run
+       at ff_cold, and the function, noise and stretch IIP3 benches take coarser steps where a check
+       showed the figure holds (design notes, CI CPU time).
+     - ``selftest_lo`` (row ``selftest_lo_running``); CPU table in the README from the CI run.
 
 Review of the switch-current loop
 ---------------------------------

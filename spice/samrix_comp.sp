@@ -33,8 +33,8 @@ XMinp nr comp_clk gn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XMinn nr clkb gn vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ opens one inverter later, still ahead of the tail
 XMiwp wr comp_clk gw vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMinp
 XMiwn wr clkb gw vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMinn
-XCn gn vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ 18 fF hold, keeps the tail kick on the floating gates near 30 %
-XCw gw vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ matches XCn
+XCn gn vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ 32 fF hold, so the tail kick on the floating gate stays small with low MIM and cold slow devices
+XCw gw vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ matches XCn
 
 * strongarm input pair and tail
 XMtail tail clkd vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=0.87 pd=6.58 ps=9.87 $ keeps the tail drop small at 0.76 V common mode

@@ -201,14 +201,42 @@ added in parallel with its loads until its forced drop equals the product's. The
 printed as `boost_same_load_db`, and both Mn1 currents are printed (the product's read as the inductor
 current with the bleed off).
 
-## Self-test CPU time
+## CI CPU time
 
-The self-test deck ran three sequences (a whole run, a run cut in step 3 and a restart), about 265 s each,
-at every corner and on 20 mismatch samples. The whole run now has its own deck (`selftest`, 123 s at tt),
-which the corners, the mismatch samples and the planted fault use, and the cut-and-restart case has its own
-deck and row (`restart`) at the five corners. A largest step of 100 ps instead of 50 ps gave the same word
-and levels and no saving, because the LO's edges set the step. The KLU solver gave identical levels in
-about three quarters of the time, so the transient decks that need no .noise use it.
+The self-test deck first ran three sequences (a whole run, a run cut in step 3 and a restart), about 265 s
+each, at every corner and on 20 mismatch samples. The whole run then got its own deck (`selftest`), which
+the corners, the mismatch samples and the planted fault use, and the cut-and-restart case its own deck and
+row (`restart`). A largest step of 100 ps instead of 50 ps gave the same word and no saving, because the
+LO's edges set the step. The KLU solver gave identical levels in about three quarters of the time, so the
+transient decks that need no .noise use it. Even so, the CI run took 272 CPU-minutes against the budget
+of 150.
+
+Most of that time went into following the LO at 2.43 GHz through decks whose analog blocks are frozen. The
+sequencer holds the LO buffer in every step, so the `selftest` and `restart` decks now hold both LO pins at
+their common mode, as a tester without a 2.4 GHz source would, and take steps of up to 250 ps (below the
+sequencer's 300 ps output delay). A run takes about 16 s instead of 180 s. With the LO running the word and
+levels are the same: at tt the drops read 812.5, 813.4 and 1401.5 mV against 812.5, 813.1 and 1401.6 mV
+muted, and at ff_cold 770.8, 772.0 and 1109.0 mV against 772.1, 771.4 and 1109.3 mV. The LO-running deck
+stays as `selftest_lo` with its own row at ff_cold, where the window margin is least. The planted
+`force_n` fault is still caught with the LO muted, because the unheld buffer shares the current between
+both switches and the off node drops 417 mV in step 2.
+
+The other benches were coarsened only where a check showed that the figure holds.
+
+| bench | before | now | effect, from runs at the named corners |
+|---|---|---|---|
+| `function` | 10 ps | 20 ps | gain 17.54 against 17.58 dB at tt, 14.96 against 14.99 dB at ss_hot |
+| `noise` tran | 5 ps | 10 ps | NF 11.72 against 11.70 dB at tt, 13.34 against 13.32 dB at ss_hot |
+| `noise` steering sweep | 4 uA steps over 1 mA | 8 uA steps over 0.6 mA | steering range 488.5 against 488.1 mV at tt |
+| `iip3` (extracted, stretch) | 5 ps | 10 ps | see below |
+
+On the schematic core a 10 ps step moved the lower-level IM3 by 0.70 dB at ss_cold against 5 ps (0.17 dB
+at ss_hot), which would fail the 0.5 dB resolution row, so the binding `iip3_sch` bench stays at 5 ps with
+its 2.5 ps check. The stretch row on the extracted core runs at 10 ps, where the same move bounds its IIP3
+to about 0.35 dB. At ss_cold it read -4.98 dBm at 10 ps against -4.80 dBm at 5 ps in the previous CI
+run (the one of 272 CPU-minutes), with the lower side's IM3 slope at 4.55 and 4.38. A first try at 7 ps for
+both gave no figure, because the post refused a 7 ps print grid (a 200 ns window is not a whole number of
+its samples). The print step therefore stays 5 ps in every run, and only the largest step changes.
 
 ## Drawing the core
 
@@ -249,6 +277,17 @@ IF at the comparator, would see those and is later work.
 1.71 V, 85 C with high and with low passives; ff, 1.89 V, -40 C with low passives; and ss, 1.71 V, 85 C with
 high passives. The gain at ff, 1.71 V, 85 C with low passives is now 15.38 dB (11.94 dB before) and the bias
 block draws 289 uA there (423 uA before), after its CML and follower references went from 100 to 50 uA.
-The comparator still takes 6.64 ns at ss, -40 C with low passives and the LO swing is still 0.975 V at ff,
-1.71 V, 85 C with low passives, so both stay in `signoff/pending`. The in-band linearity ratio reads 41 to
+The LO swing is still 0.975 V at ff, 1.71 V, 85 C with low passives, so it stays in `signoff/pending`. The in-band linearity ratio reads 41 to
 50 mV at the crossings, as at the CI corners. The raw figures are in `doc/crossings.txt`.
+
+## Comparator slow at ss, -40 C with low passives
+
+At this crossing the comparator took 6.64 ns to decide a node at 0.2 V against the low window, so two of its
+22 decisions were still wrong 5 ns after the clock. Each input gate floats on its hold capacitor while the
+comparator decides, and when the tail switches on it pulls the gate down through the gate-source
+capacitance. With low MIM capacitance and cold, slow devices the window side (0.72 V) then kept too little
+overdrive. Doubling the hold capacitors from 3 by 3 um to 4 by 4 um (about 32 fF) brought the slowest
+decision at the crossing to 3.26 ns, and to 2.51 ns at ss_cold, with every decision right at the five CI
+corners and five crossings (`comp` bench). A shorter input pair (L = 0.35 um) gave 2.75 ns together with the
+larger capacitors but 5.36 ns alone, and L = 0.25 um was slower (6.03 ns), so the pair keeps L = 0.5 um and
+its matching area.
