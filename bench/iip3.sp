@@ -67,15 +67,12 @@ set wr_singlescale
 * The levels keep the IM3 clear of the transient's integration error, which
 * reached about -80 dBV in the IF bins at ss_cold; there the upper level is
 * still 10.9 dB below where the switch current clips.
-* The extracted core runs at a 10 ps largest step to save CPU. On the schematic
-* the IM3 moved by at most 0.70 dB (ss_cold) from 10 to 5 ps, so this IIP3 is
-* good to about 0.35 dB. The iip3_sch bench swaps in a 5 ps step.
 foreach level -42 -37
   foreach phase 0 180
     alterparam tone_dbm=$level
     alterparam phase=$phase
     reset
-    tran 5p 330n 130n 10p
+    tran 5p 330n 130n 5p
     let ifd = v(ifp) - v(ifn)
     let emf = v(rf_s)
     let isw = -l.xip.xind.l1#branch

@@ -32,11 +32,6 @@ linearize ifd emf isw
 wrdata step_-42_0.dat ifd emf isw
 """
 
-# The deck's transients run at a 10 ps largest step for the extracted core; the
-# schematic core's figure is taken at 5 ps.
-COARSE_TRAN = "tran 5p 330n 130n 10p"
-SCHEMATIC_TRAN = "tran 5p 330n 130n 5p"
-
 FAILURES = re.compile(r"\berror\b|aborted|doanalyses|without convergence|timestep too small"
                       r"|stepping failed|singular", re.IGNORECASE)
 
@@ -81,9 +76,6 @@ def main():
         title, body = handle.read().split("\n", 1)
     if body.count(".endc") != 1:
         fail(f"expected one .endc in {DECK}")
-    if body.count(COARSE_TRAN) != 1:
-        fail(f"expected one '{COARSE_TRAN}' in {DECK}")
-    body = body.replace(COARSE_TRAN, SCHEMATIC_TRAN)
     body = body.replace(".endc", STEP_CHECK + ".endc")
     deck = f"{title}\n.include {header}\n.include cells_sch.spice\n" + body.replace("$ROOT", root)
     with open(os.path.join(folder, "iip3_sch.sp"), "w") as handle:

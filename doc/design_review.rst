@@ -231,8 +231,8 @@ Review of the first landing
        at the corners; KLU for the transient decks; a 10 ps largest step for the gain bench. That still
        took 272 CPU-minutes at five corners with the extraction, so the self-test and restart decks now
        run with the LO muted (the held buffer makes the word independent of it), with one LO-running run
-       at ff_cold, and the function, noise and stretch IIP3 benches take coarser steps where a check
-       showed the figure holds (design notes, CI CPU time).
+       at ff_cold, and the function and noise benches take coarser steps where a check showed the
+       figure holds (design notes, CI CPU time).
      - ``selftest_lo`` (row ``selftest_lo_running``); CPU table in the README from the CI run.
 
 Review of the switch-current loop

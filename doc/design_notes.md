@@ -214,7 +214,7 @@ of 150.
 Most of that time went into following the LO at 2.43 GHz through decks whose analog blocks are frozen. The
 sequencer holds the LO buffer in every step, so the `selftest` and `restart` decks now hold both LO pins at
 their common mode, as a tester without a 2.4 GHz source would, and take steps of up to 250 ps (below the
-sequencer's 300 ps output delay). A run takes about 16 s instead of 180 s. With the LO running the word and
+sequencer's 300 ps output delay). A run took 12 s in the CI run instead of 182 s. With the LO running the word and
 levels are the same: at tt the drops read 812.5, 813.4 and 1401.5 mV against 812.5, 813.1 and 1401.6 mV
 muted, and at ff_cold 770.8, 772.0 and 1109.0 mV against 772.1, 771.4 and 1109.3 mV. The LO-running deck
 stays as `selftest_lo` with its own row at ff_cold, where the window margin is least. The planted
@@ -228,15 +228,13 @@ The other benches were coarsened only where a check showed that the figure holds
 | `function` | 10 ps | 20 ps | gain 17.54 against 17.58 dB at tt, 14.96 against 14.99 dB at ss_hot |
 | `noise` tran | 5 ps | 10 ps | NF 11.72 against 11.70 dB at tt, 13.34 against 13.32 dB at ss_hot |
 | `noise` steering sweep | 4 uA steps over 1 mA | 8 uA steps over 0.6 mA | steering range 488.5 against 488.1 mV at tt |
-| `iip3` (extracted, stretch) | 5 ps | 10 ps | see below |
 
-On the schematic core a 10 ps step moved the lower-level IM3 by 0.70 dB at ss_cold against 5 ps (0.17 dB
-at ss_hot), which would fail the 0.5 dB resolution row, so the binding `iip3_sch` bench stays at 5 ps with
-its 2.5 ps check. The stretch row on the extracted core runs at 10 ps, where the same move bounds its IIP3
-to about 0.35 dB. At ss_cold it read -4.98 dBm at 10 ps against -4.80 dBm at 5 ps in the previous CI
-run (the one of 272 CPU-minutes), with the lower side's IM3 slope at 4.55 and 4.38. A first try at 7 ps for
-both gave no figure, because the post refused a 7 ps print grid (a 200 ns window is not a whole number of
-its samples). The print step therefore stays 5 ps in every run, and only the largest step changes.
+Both IIP3 benches stay at a 5 ps largest step. On the schematic core a 10 ps step moved the lower-level IM3
+by 0.70 dB at ss_cold against 5 ps (0.17 dB at ss_hot), which would fail the 0.5 dB resolution row. The
+stretch row on the extracted core was tried at 10 ps in one CI run, where it read -6.42 dBm at tt (slope
+2.17) against -5.16 dBm (slope 2.65) at 5 ps in the run before, so the coarser step was dropped there
+too. A first try at 7 ps gave no figure, because the post refused a 7 ps print grid (a 200 ns window is
+not a whole number of its samples).
 
 ## Drawing the core
 
