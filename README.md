@@ -32,8 +32,8 @@ core is drawn in Magic and simulated from its extraction.
 
 The figures below come from one CI run on this machine (8 cores): `.ci/run` in a fresh clone with an empty
 HOME, which ran pytest (118 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
-`signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted fault. The commits after that run
-change only comments, documents and the project's own rows of `signoff/pending`. The mixer
+`signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted fault. The commit after that run
+changes only this file, the design notes and the project's own rows of `signoff/pending`. The mixer
 core is simulated from its capacitance-only extraction in every row that the specification takes on the
 extracted core (gain, IF bandwidth, offset) and in the stretch IIP3 row. The binding IIP3 row keeps the
 schematic core, and the other blocks are schematics with estimated wire loads. No figure comes from the
@@ -42,38 +42,42 @@ ss_cold (1.71 V, -40 C, high), ff_cold (1.71 V, -40 C, high) and ff_hot (1.89 V,
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| conversion gain, 2.40 to 2.48 GHz | at least 12 dB | 14.89 dB (up to 18.78 dB) | ss_hot, 2.48 GHz | extracted core | met |
-| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 13.32 dB | ss_hot | schematic, frozen-state estimate | met |
+| conversion gain, 2.40 to 2.48 GHz | at least 12 dB | 14.89 dB (up to 18.77 dB) | ss_hot, 2.48 GHz | extracted core | met |
+| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 13.34 dB | ss_hot | schematic, frozen-state estimate | met |
 | IIP3, tones at 10 and 15 MHz IF | at least -12 dBm | -7.11 dBm (slope 3.02) | ss_hot | schematic core | met |
 | IF -3 dB bandwidth into 2 pF | at least 40 MHz | 221 MHz | ss_cold | extracted core | met |
 | IF DC offset, 20 mismatch samples | within 30 mV | -13.0 mV | tt | extracted core | met |
 | supply power | at most 18 mW | 15.95 mW | tt | extracted core | met |
 | self-test word reads pass | pass | pass | every corner | transistors with the RTL in Icarus | met |
 | self-test over 20 mismatch samples | pass | pass | tt | transistors with the RTL in Icarus | met |
-| whole IP from a supply ramp, gain at 2.44 GHz | at least 12 dB | 14.99 dB (17.58 dB at tt) | ss_hot | extracted core | met |
+| whole IP from a supply ramp, gain at 2.44 GHz | at least 12 dB | 14.96 dB (17.54 dB at tt) | ss_hot | extracted core | met |
 | LO swing loop, overshoot of a step recovery | at most 20 % | 10.5 % | ss_cold | schematic | met |
 | bias start-up from a 100 us ramp | starts | starts | every corner | schematic | met |
 | model against transistor gain | within 1.5 dB | none | | model not built | open |
 | sequencer bench, reset test, flow | | none | | not built | open |
 | gain boost over the reference core (stretch) | at least 3 dB | 15.27 dB at equal headroom, 11.61 dB with the same loads | tt | extracted core | met |
-| IIP3 after extraction (stretch) | at least -12 dBm | -6.73 dBm (slope 2.33, worse single level) | ff_cold | extracted core | met |
+| IIP3 after extraction (stretch) | at least -12 dBm | -6.72 dBm (slope 2.33, worse single level) | ff_cold | extracted core | met |
 
 Our own rows from the design reviews are in the same run:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| comparator decisions and slowest decision | all right, at most 5 ns | all right, 4.13 ns | ss_cold |
+| comparator decisions and slowest decision | all right, at most 5 ns | all right, 2.51 ns | ss_cold |
 | switch-current loop, overshoot of a 100 uA step recovery | at most 20 % | 0.21 % | ff_hot |
 | bias block current | at most 400 uA | 306 uA | ss_hot |
 | forced node's distance from the self-test windows | at least 100 mV | 131.5 mV (step 3) | ff_cold |
 | mismatch sigma of the step 1 forced drop, 20 samples | at most 25 mV | 8.1 mV | tt |
 | self-test cut in step 3 and restarted | pass | pass | every corner |
+| self-test with the LO running through the test | pass | pass | ff_cold |
 | IM3 move with the largest step halved | at most 0.5 dB | 0.27 dB | ff_cold |
 | switch current over the in-band RF current per volt | at least 60 mV | 36.8 mV (57.6 mV at ss_hot) | ff_cold, unmet and listed in `signoff/pending` |
 
-The binding IIP3 row reads -7.11 dBm (ss_hot) to -4.85 dBm (ff_hot), with IM3 slopes of 2.56 to 3.02 between
+The binding IIP3 row reads -7.11 dBm (ss_hot) to -4.84 dBm (ff_hot), with IM3 slopes of 2.56 to 3.02 between
 -42 and -37 dBm per tone and at least 11.9 dB between the upper level and clipping. Where the slope is
-off 3 by more than 0.5 the bench prints the worse single-level figure instead. The planted faults are
+off 3 by more than 0.5 the bench prints the worse single-level figure instead. The self-test and restart
+decks hold both LO pins at their common mode, as a tester without a 2.4 GHz source would, because the
+sequencer holds the LO buffer in every step. One run with the LO running (`selftest_lo`, at ff_cold) reads
+the same word and drops within 1.3 mV. The planted faults are
 caught: the LO buffer's `force_n` input tied low fails the `selftest` row at every corner, and the B halves
 of the switching pair taken to the wrong load in the drawing script fail LVS in `signoff/core.toml`. The
 drawn core is 10 644 um2 (117.0 um by 91.0 um, below).
@@ -83,42 +87,43 @@ drawn core is 10 644 um2 (117.0 um by 91.0 um, below).
 ### Extracted core against schematic
 
 The same benches run on the schematic core (`signoff sim signoff/samrix.toml gain ifbw offset
---schematic`, on this machine after the CI run) give the comparison below. The schematic core carries no
+--schematic`, on this machine on the same circuits just before the CI run) give the comparison below. The schematic core carries no
 wire estimates at `gmd` and `cs`, because the extraction replaces them.
 
 | figure | extracted core (CI run) | schematic core |
 |---|---|---|
-| gain, least and most over corners and band | 14.89 to 18.78 dB | 15.31 to 19.64 dB |
-| IF -3 dB bandwidth, least and most | 221 to 336 MHz | 230 to 354 MHz |
+| gain, least and most over corners and band | 14.89 to 18.77 dB | 15.31 to 19.64 dB |
+| IF -3 dB bandwidth, least and most | 221 to 336 MHz | 230 to 355 MHz |
 | IF DC offset over 20 samples at tt | -13.0 to 8.8 mV | -10.6 to 7.5 mV |
 
 The extraction adds about 60 fF at `gmd` and 10 fF at `cs` against the old estimates, and costs 0.4 to
 0.9 dB of gain. `make crossings` ran the block benches and the gain bench once at five crossings outside the
-CI corners (`doc/crossings.txt`). Two misses stay listed in `signoff/pending`: the comparator takes 6.64 ns
-at ss, 1.71 V, -40 C with low passives, and the LO swing is 0.975 V at ff, 1.71 V, 85 C with low passives.
+CI corners (`doc/crossings.txt`). The comparator, which took 6.64 ns at ss, 1.71 V, -40 C with low
+passives, now decides in 3.26 ns there with larger hold capacitors. One miss stays listed in
+`signoff/pending`: the LO swing is 0.975 V at ff, 1.71 V, 85 C with low passives, below the 1.0 V budget.
 
 ### CPU time
 
-The CI run took 2292 s of wall time (38 minutes) and 16 349 s of user time (272 CPU-minutes) with up to 8
-simulations side by side. That is over the project's budget of 150 CPU-minutes, and on a 2-core machine
-the run would come near the 120-minute limit, so the budget stands in `signoff/pending`. The table sums
-the wall time of each single-threaded run (folder creation to its last file) in that CI run, which is close
-to its CPU time when every core is busy.
+The CI run took 1149 s of wall time (19 minutes) and 7760 s of user time (129 CPU-minutes) with up to 8
+simulations side by side, within the budget of 150 CPU-minutes. On a 2-core machine that is about 65
+minutes. The table sums the wall time of each single-threaded run (folder creation to its last file) in
+that CI run, which is close to its CPU time when every core is busy. The noise bench runs its transient
+beside the frozen states, so its CPU time is about half again its wall time.
 
 | bench | runs | minutes | seconds per run |
 |---|---|---|---|
-| `selftest` | 25 (5 corners, 20 samples) | 75.8 | 182 |
-| `iip3` (extracted core) | 5 | 43.7 | 525 |
-| `iip3_sch` (schematic core, with the step check) | 5 | 42.5 | 510 |
-| `function` | 5 | 29.9 | 358 |
-| `restart` | 5 | 24.4 | 292 |
-| `selftest` under the planted fault | 5 | about 17 | about 200 |
-| `noise` | 5 | 15.8 | 190 |
-| `gain` | 16 | 11.5 | 43 |
-| `offset` | 20 | 8.4 | 25 |
-| `conv`, `oppoint`, `lobuf`, `comp`, `isw`, `ifbw`, `startup` | 51 | 4.2 | |
+| `iip3` (extracted core) | 5 | 41.5 | 498 |
+| `iip3_sch` (schematic core, with the step check) | 5 | 33.8 | 406 |
+| `function` | 5 | 19.9 | 239 |
+| `gain` | 16 | 9.0 | 34 |
+| `offset` | 20 | 6.5 | 19 |
+| `selftest` (LO muted) | 25 (5 corners, 20 samples) | 5.0 | 12 |
+| `noise` | 5 | 4.4 | 53 |
+| `selftest_lo` (LO running) | 1 | 3.1 | 185 |
+| `restart` (LO muted) | 5 | 1.7 | 21 |
+| `selftest` under the planted fault | 5 | 1.5 | 18 |
+| `conv`, `oppoint`, `lobuf`, `comp`, `isw`, `ifbw`, `startup` | 51 | 3.9 | |
 | `signoff/core.toml` and pytest | | under 1 | |
-
 
 ## Using it
 
