@@ -1,4 +1,4 @@
-* Samrix self-test bench body, shared by the selftest and restart decks
+* Samrix self-test bench body, shared by the selftest, selftest_lo and restart decks
 * supply
 Vdd vdd 0 {vdd}
 

@@ -18,5 +18,6 @@ Vlon lon_s 0 PULSE({vdd-0.3} {vdd-0.6} 0 100p 100p {tlo/2-100p} {tlo})
 
 .include $ROOT/bench/selftest.inc
 
-.tran 50p {t_stop}
+* The largest step must stay below the sequencer's output delay in seq_cosim.inc.
+.tran 50p {t_stop} 0 50p
 .end
