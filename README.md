@@ -33,7 +33,7 @@ core is drawn in Magic and simulated from its extraction.
 The figures below come from one CI run on this machine (8 cores): `.ci/run` in a fresh clone with an empty
 HOME, which ran pytest (118 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
 `signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted fault. The commit after that run
-changes only this file, the design notes and the project's own rows of `signoff/pending`. The mixer
+changes only this file and the design notes. The mixer
 core is simulated from its capacitance-only extraction in every row that the specification takes on the
 extracted core (gain, IF bandwidth, offset) and in the stretch IIP3 row. The binding IIP3 row keeps the
 schematic core, and the other blocks are schematics with estimated wire loads. No figure comes from the
@@ -104,25 +104,25 @@ passives, now decides in 3.26 ns there with larger hold capacitors. One miss sta
 
 ### CPU time
 
-The CI run took 1149 s of wall time (19 minutes) and 7760 s of user time (129 CPU-minutes) with up to 8
-simulations side by side, within the budget of 150 CPU-minutes. On a 2-core machine that is about 65
+The CI run took 1080 s of wall time (18 minutes) and 7368 s of user time (123 CPU-minutes) with up to 8
+simulations side by side, within the budget of 150 CPU-minutes. On a 2-core machine that is about 62
 minutes. The table sums the wall time of each single-threaded run (folder creation to its last file) in
 that CI run, which is close to its CPU time when every core is busy. The noise bench runs its transient
 beside the frozen states, so its CPU time is about half again its wall time.
 
 | bench | runs | minutes | seconds per run |
 |---|---|---|---|
-| `iip3` (extracted core) | 5 | 41.5 | 498 |
-| `iip3_sch` (schematic core, with the step check) | 5 | 33.8 | 406 |
-| `function` | 5 | 19.9 | 239 |
-| `gain` | 16 | 9.0 | 34 |
-| `offset` | 20 | 6.5 | 19 |
-| `selftest` (LO muted) | 25 (5 corners, 20 samples) | 5.0 | 12 |
-| `noise` | 5 | 4.4 | 53 |
-| `selftest_lo` (LO running) | 1 | 3.1 | 185 |
-| `restart` (LO muted) | 5 | 1.7 | 21 |
-| `selftest` under the planted fault | 5 | 1.5 | 18 |
-| `conv`, `oppoint`, `lobuf`, `comp`, `isw`, `ifbw`, `startup` | 51 | 3.9 | |
+| `iip3` (extracted core) | 5 | 39.7 | 476 |
+| `iip3_sch` (schematic core, with the step check) | 5 | 32.4 | 388 |
+| `function` | 5 | 18.9 | 227 |
+| `gain` | 16 | 8.5 | 32 |
+| `offset` | 20 | 6.3 | 19 |
+| `selftest` (LO muted) | 25 (5 corners, 20 samples) | 4.7 | 11 |
+| `noise` | 5 | 4.2 | 51 |
+| `selftest_lo` (LO running) | 1 | 3.0 | 182 |
+| `restart` (LO muted) | 5 | 1.6 | 19 |
+| `selftest` under the planted fault | 5 | 1.0 | 12 |
+| `conv`, `oppoint`, `lobuf`, `comp`, `isw`, `ifbw`, `startup` | 51 | 3.7 | |
 | `signoff/core.toml` and pytest | | under 1 | |
 
 ## Using it

@@ -236,7 +236,8 @@ stretch row on the extracted core was tried at 10 ps in one CI run, where it rea
 too. A first try at 7 ps gave no figure, because the post refused a 7 ps print grid (a 200 ns window is
 not a whole number of its samples).
 
-With these changes the CI run of the README took 129 CPU-minutes (19 minutes on 8 cores).
+With these changes the CI run of the README took 123 CPU-minutes (18 minutes on 8 cores), and an earlier
+run of the same benches 129.
 
 ## Drawing the core
 
