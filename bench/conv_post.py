@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from model.measure import MeasureError, db20, drain_margin, read_table, tone  # noqa: E402
+from measure.waveform import MeasureError, db20, drain_margin, read_table, tone  # noqa: E402
 
 F_IF = 10e6
 F_RF = 2.44e9  # the deck's frf

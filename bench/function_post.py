@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from model.measure import MeasureError, db20, read_table, spice_number, tone  # noqa: E402
+from measure.waveform import MeasureError, db20, read_table, spice_number, tone  # noqa: E402
 
 F_IF = 10e6
 

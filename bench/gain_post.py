@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from model.measure import db20, drain_margin, read_table, spice_number, tone  # noqa: E402
+from measure.waveform import db20, drain_margin, read_table, spice_number, tone  # noqa: E402
 
 F_IF = 10e6
 # The deck's own frf, used where a row sets none (the power row)

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model.measure import (  # noqa: E402
+from measure.waveform import (  # noqa: E402
     MeasureError, db20, dbm_available, iip3_bounded, phasor, read_table, tone, worst)
 
 F_LO = 2.43e9

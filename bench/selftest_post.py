@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from model.measure import (  # noqa: E402
+from measure.waveform import (  # noqa: E402
     MeasureError,
     decode_word,
     read_table,

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.measure import MeasureError, drain_margin
+from measure.waveform import MeasureError, drain_margin
 
 
 def square_pair(n=400):

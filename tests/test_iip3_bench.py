@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import iip3_post  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
+from measure.waveform import MeasureError  # noqa: E402
 
 STEP = 25e-12
 START = 30e-9

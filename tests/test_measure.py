@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (
+from measure.waveform import (
     MeasureError,
     crossing_share,
     db20,

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.measure import MeasureError, rising_edges, strobe_drops, strobe_margins
+from measure.waveform import MeasureError, rising_edges, strobe_drops, strobe_margins
 
 VDD = 1.8
 

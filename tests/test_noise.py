@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import MeasureError
-from model.noise import (
+from measure.waveform import MeasureError
+from measure.noise import (
     check_source_temperature,
     device_noise,
     gate_slope,

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from model.measure import BOLTZMANN, MeasureError, nf_ssb_db
+from measure.waveform import BOLTZMANN, MeasureError, nf_ssb_db
 
 T0 = 290.0
 RS = 50.0
