@@ -7,8 +7,8 @@ import sys
 
 
 sys.path.insert(0, os.getcwd())
-from model import noise  # noqa: E402
-from model.measure import MeasureError, crossing_share, db20, read_table, spice_number, tone  # noqa: E402
+from measure import noise  # noqa: E402
+from measure.waveform import MeasureError, crossing_share, db20, read_table, spice_number, tone  # noqa: E402
 
 F_IF = 10e6
 LO_MID_BELOW_VDD = 0.45
@@ -167,6 +167,9 @@ echo "tran done"
 
 
 def ngspice(folder, name):
+    # ngspice reads .spiceinit from its working folder; built with OpenMP it runs two threads unless told
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
     log = open(os.path.join(folder, name + ".log"), "w")
     return subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
                             stderr=subprocess.STDOUT), log
