@@ -30,7 +30,8 @@ First review
        use L = 0.4 um. The padding was placed just below the transfer peak so that MIM at +11.5 % stays
        on the flat side.
      - ``gain`` at 2.40, 2.44 and 2.48 GHz at every corner (least 14.5 dB, ss_hot at 2.40 GHz). The
-       model's transfer against a transistor run with L shorted is open, because the model is not built.
+       ``model`` bench reads the network's current transfer at every corner (0.85 to 0.98 at 2.44 GHz)
+       and matches the transistors' gain within 0.4 dB. No run with L shorted was made against it.
    * - DR2
      - With only about 60 fF at each load node, the load settles to the full forced drop every half
        LO period, and at ss_hot the on switch leaves saturation every cycle.
@@ -41,8 +42,10 @@ First review
    * - DR3
      - A model without the IF follower's gain and with gms from one frozen state reads 2 to 3 dB high.
      - medium
-     - The model must take the follower gain into 2 pF and a period-averaged gms.
-     - open (the ``model`` row is pending).
+     - The model takes the followers' gain into 2 pF from an AC run, and gms, C2 and the switches'
+       fundamental from a short transient with the LO running and a small probe current at ``cs``. A
+       static sweep averaged over the gate waveform read the capacitance at ``cs`` four times too high.
+     - ``model`` at every corner: within 0.10 to 0.40 dB of the transistors.
    * - DR4
      - A reference core that keeps the padding and pushes the whole Mn1 current through the same loads
        runs its switches in triode and inflates the boost.
@@ -65,13 +68,17 @@ First review
      - high
      - 12-bit word: 1, 0, eight raw bits with a mixed expected pattern, pass, not pass; ``test_sdo``
        idles low.
-     - ``selftest`` decodes the word on transistors. The logic bench cases (stuck-at-0, stuck-at-1,
-       dead clock, late strobe) are open, with the RTL bench.
+     - ``selftest`` decodes the word on transistors. The ``logic`` bench runs the good part, each raw
+       bit wrong, ``comp_out`` stuck at 0 and at 1, a dead ``test_clk``, a late strobe, ``test_en``
+       dropped in step 3 and raised again, and the frame, with no failure. The ``reset`` test finds no
+       unknown output.
    * - DR7
      - The locked configuration runs no DRC, LVS or extraction, so a bad core drawing passes.
      - high
-     - The drawn core gets its own configuration of kind analog.
-     - open (the core is not drawn yet).
+     - The drawn core gets its own configuration of kind analog (``signoff/core.toml``), which runs
+       DRC, LVS and extraction on it.
+     - ``signoff run signoff/core.toml`` in CI, and the planted layout fault (the B halves of the
+       switching pair drawn onto the wrong load), which fails LVS.
    * - DR8
      - Clamping Mp1's gate while its resistor still reaches ``vbp`` loads the bias, and a ``Cc`` tapped
        at Mn1's gate kicks it on release, so a restarted sequence reads low current.

@@ -133,23 +133,28 @@ make test       # unit tests, then signoff run on every configuration in signoff
 make layout     # the drawn core, build/layout/samrix_core.gds, from layout/samrix_core.tcl
 make crossings  # block benches at corners outside CI; writes doc/crossings.txt
 make doc/samrix_core.png  # the picture of the drawn core (needs the klayout Python module)
+make records    # the model at every corner, IIP3 and noise at ss_hot; writes doc/records/
+make plots      # the datasheet's plots from doc/records/ (needs matplotlib)
 ```
 
 The project needs `signoff`, the sign-off tool that judges every row of the specification against the
 benches. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the list of open items in `signoff/pending`, which `make test` prints. The other tools are
-ngspice (with XSPICE d_cosim), Icarus Verilog, Magic and Netgen, GNU make and Python 3 with NumPy and
-pytest, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`.
+ngspice (with XSPICE d_cosim), Icarus Verilog, Magic and Netgen, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, GNU make and Python 3 with NumPy and pytest (matplotlib for `make plots`), and the
+SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the analog top `samrix.sp` |
-| `bench/` | ngspice decks, their post-processing scripts, and the noise and schematic-core IIP3 command benches |
+| `bench/` | ngspice decks, their post-processing scripts, the command benches (noise, schematic-core IIP3, model, logic and reset), and the scripts that collect records and draw the datasheet's plots |
 | `layout/` | the Magic script that draws the core, and the script that renders its picture |
-| `model/` | measurement code (FFT, IIP3, noise combination, word decoding) |
+| `model/` | the gain and noise model of the mixer |
+| `measure/` | measurement code (FFT, IIP3, noise combination, switching averages, word decoding) |
 | `rtl/` | the sequencer and its flat wrapper for d_cosim |
+| `flow/` | the sequencer's run through the stock OpenROAD flow (sky130hd) and its timing scripts |
 | `signoff/` | `samrix.toml`, the locked limits it includes, `core.toml` for the drawn core, and `pending` |
-| `tests/` | pytest tests of the measurement code, and planted faults under `faults/` |
-| `doc/` | design review table, design notes, crossing figures and the picture of the drawn core |
+| `tests/` | pytest tests of the model and the measurement code, and planted faults under `faults/` |
+| `doc/` | datasheet, design review table, design notes, crossing figures, records and plots |

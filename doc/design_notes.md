@@ -292,3 +292,46 @@ decision at the crossing to 3.26 ns, and to 2.51 ns at ss_cold, with every decis
 corners and five crossings (`comp` bench). A shorter input pair (L = 0.35 um) gave 2.75 ns together with the
 larger capacitors but 5.36 ns alone, and L = 0.25 um was slower (6.03 ns), so the pair keeps L = 0.5 um and
 its matching area.
+
+## Gain model against the transistors
+
+The model (`model/mixer.py`) follows the series C1-L-C2 network of "An Improved Active Mixer Architecture
+for Millimeter Wave Applications" (Section II) and adds three terms of our own: the transconductor's
+output conductance at `gmd`, the sag of the RF pin as `gmd` swings against it through the gate-drain
+capacitance, and the switches' fundamental a1 in place of the paper's 4/pi. The `model` bench compares it
+with its own transients at 2.40, 2.44 and 2.48 GHz. It took five tries to bring the largest difference
+under the 0.5 dB we aimed at. Each figure below is from `signoff sim signoff/samrix.toml model` at the
+named corners, core extracted.
+
+| try | parameters | largest difference |
+|---|---|---|
+| 1 | gm, C1, g1 and H_in from AC with one switch forced on; gms, C2 and a1 from a DC steering sweep averaged over the running gate waveform, a1 from the DC share | 1.04 dB low at tt |
+| 2 | as 1, with the pin's sag and a1 from the steering of a small RF current at `cs` | 0.65 dB high at tt |
+| 3 | gms and C2 from a transient with the LO running and a 50 uA probe current at `cs`, the inductor replaced by a 1 H feed | 0.16 dB at tt, 0.74 dB low at ff_hot |
+| 4 | as 3, with a1 from the same probe (IF per volt at `cs`) | 0.58 dB high at tt |
+| 5 | as 4, with the inductor in place during the probe, its own current added to the probe's | 0.10 to 0.40 dB over the five corners |
+
+The first try missed in two places. The pin sat at 2.76 mV in the transient against the 3.73 mV that
+H_in gives for a 5 mV source, because `gmd` swings 23 mV against it. With that sag in the model, the RF
+current in the inductor agreed within 0.1 dB. The IF per unit of switch current was read through the DC
+share of the steering, while a small RF current splits by the switches' gm ratio, which is steeper.
+
+The second try read 0.65 dB high, all of it on the RF side. Under the running LO the switches load `cs`
+with 15.6 mS and 55 fF, where the static sweep, averaged over the gate waveform, gives 16.7 mS and 234 fF.
+The sweep's capacitance rises to 850 fF with one switch deep in triode, but that charge never follows the
+RF under a 2.43 GHz LO. A two-sideband solve with the sweep's conductance and capacitance modulated at
+twice the LO moved the figure by only 0.02 dB, so we measure the admittance at `cs` directly, as a
+periodic AC analysis would, from a short transient with the LO running and a small current driven into
+`cs` (tries 3 to 5). The IF side of the static sweep was still 0.4 to 0.6 dB low at the hot corners, so
+a1 comes from the same probe. With the 1 H feed the LO-rate bounce at `cs` differs from the real network's,
+which cost try 4 its accuracy, so the probe now keeps the inductor in place.
+
+The static sweep still gives the crossing window, the slope of the gates and the folding of white noise
+for the model's noise figure. The model's NF (7.0 to 8.2 dB) sits well below the frozen-state estimate
+(11.7 to 13.3 dB), because the model leaves out the IF followers, the LO buffer and the switch-current loop,
+and its white noise ahead of the switches follows eq. (12) with gamma = 1 rather than the kit's devices.
+The frozen-state estimate stays the figure for the specification's NF row.
+
+A probe run at ss_cold first stopped the bench, because ngspice's first attempt at the operating point
+(dynamic gmin stepping) failed before true gmin stepping converged. The bench now treats a failed stepping
+method as a failure only where no later method completes.
