@@ -35,35 +35,10 @@ COMMON = """\
 .include {header}
 .include {netlist}
 .include {top}
-
-Vdd vdd 0 {{vdd}}
-
-* LO inputs from 50 ohm per side
-Rlop lop_s lop 50
-Rlon lon_s lon 50
-
-* test pins idle, windows from 1 kohm
-Vfp fp_s 0 0
-Vfn fn_s 0 0
-Rfp fp_s force_p 1k
-Rfn fn_s force_n 1k
-Vlow low 0 0
-Rbo low bleed_off 1k
-Rsn low sel_node 1k
-Rsw low sel_win 1k
-Rck low comp_clk 1k
-Vwh whi_s 0 {{vdd-0.25}}
-Vwl wlo_s 0 {{vdd-0.99}}
-Rwh whi_s vwin_hi 1k
-Rwl wlo_s vwin_lo 1k
+.include {root}/bench/harness.inc
 
 Xip rf lop lon ifp ifn vwin_hi vwin_lo force_p force_n bleed_off sel_node sel_win comp_clk comp_out vdd 0
 + {cell}
-
-* next stage
-Cifp ifp 0 2p
-Cifn ifn 0 2p
-Cout comp_out 0 5f
 """
 
 PARAMS = """\
@@ -185,9 +160,7 @@ Samrix model bench: conversion gain at {frf_ghz} GHz from a short transient
 Vrf rf_s 0 SIN(0 {emf} {{frf}})
 Rrf rf_s rf 50
 
-* LO, 600 mV p-p differential
-Vlop lop_s 0 PULSE({{vdd-0.6}} {{vdd-0.3}} 0 100p 100p {{tlo/2-100p}} {{tlo}})
-Vlon lon_s 0 PULSE({{vdd-0.3}} {{vdd-0.6}} 0 100p 100p {{tlo/2-100p}} {{tlo}})
+.include {root}/bench/lo.inc
 
 * KLU solves these transients about a quarter faster than the default sparse solver.
 .options klu
@@ -219,9 +192,7 @@ Vrf rf_s 0 0
 Rrf rf_s rf 50
 Iprobe 0 xip.cs SIN(0 {probe} {{frf}})
 
-* LO, 600 mV p-p differential
-Vlop lop_s 0 PULSE({{vdd-0.6}} {{vdd-0.3}} 0 100p 100p {{tlo/2-100p}} {{tlo}})
-Vlon lon_s 0 PULSE({{vdd-0.3}} {{vdd-0.6}} 0 100p 100p {{tlo/2-100p}} {{tlo}})
+.include {root}/bench/lo.inc
 
 .options klu
 
@@ -343,16 +314,17 @@ def main():
     # decks
     feed = feed_top(root, folder)
     decks = {"params": PARAMS.format(
-        common=COMMON.format(header=header, netlist=netlist, top=feed, cell="samrix_feed"),
+        common=COMMON.format(header=header, netlist=netlist, top=feed, cell="samrix_feed", root=root),
         lo_mid=LO_MID_BELOW_VDD, vdd=vdd, rf_points=RF_SWEEP[2], rf_start=RF_SWEEP[0], rf_stop=RF_SWEEP[1],
         if_points=IF_SWEEP[2], if_start=IF_SWEEP[0], if_stop=IF_SWEEP[1], f_mid=f_mid,
         steer=" ".join(f"{value:.6g}" for value in STEER))}
-    common = COMMON.format(header=header, netlist=netlist, top=f"{root}/spice/samrix.sp", cell="samrix")
+    common = COMMON.format(header=header, netlist=netlist, top=f"{root}/spice/samrix.sp", cell="samrix", root=root)
     for f in BAND:
         name = f"tran_{f / 1e6:.0f}"
-        decks[name] = TRAN.format(common=common, name=name, frf=f, frf_ghz=f"{f / 1e9:.2f}", f_if=F_IF, emf=EMF)
+        decks[name] = TRAN.format(common=common, name=name, frf=f, frf_ghz=f"{f / 1e9:.2f}", f_if=F_IF, emf=EMF,
+                                  root=root)
     decks["probe"] = PROBE_DECK.format(common=common,
-                                       frf=f_mid, frf_ghz=f"{f_mid / 1e9:.2f}", f_if=F_IF, probe=PROBE)
+                                       frf=f_mid, frf_ghz=f"{f_mid / 1e9:.2f}", f_if=F_IF, probe=PROBE, root=root)
     for name, text in decks.items():
         with open(os.path.join(folder, name + ".sp"), "w") as handle:
             handle.write(text)

@@ -33,35 +33,10 @@ COMMON = """\
 .include {header}
 .include {netlist}
 .include {root}/spice/samrix.sp
-
-Vdd vdd 0 {{vdd}}
-
-* LO inputs from 50 ohm per side
-Rlop lop_s lop 50
-Rlon lon_s lon 50
-
-* test pins idle, windows from 1 kohm
-Vfp fp_s 0 0
-Vfn fn_s 0 0
-Rfp fp_s force_p 1k
-Rfn fn_s force_n 1k
-Vlow low 0 0
-Rbo low bleed_off 1k
-Rsn low sel_node 1k
-Rsw low sel_win 1k
-Rck low comp_clk 1k
-Vwh whi_s 0 {{vdd-0.25}}
-Vwl wlo_s 0 {{vdd-0.99}}
-Rwh whi_s vwin_hi 1k
-Rwl wlo_s vwin_lo 1k
+.include {root}/bench/harness.inc
 
 Xip rf lop lon ifp ifn vwin_hi vwin_lo force_p force_n bleed_off sel_node sel_win comp_clk comp_out vdd 0
 + samrix
-
-* next stage
-Cifp ifp 0 2p
-Cifn ifn 0 2p
-Cout comp_out 0 5f
 """
 
 FROZEN = """\
@@ -148,9 +123,7 @@ Samrix noise bench: conversion gain from the source EMF and the LO slope at the 
 Vrf rf_s 0 SIN(0 {emf} {{frf}})
 Rrf rf_s rf 50
 
-* LO, 600 mV p-p differential
-Vlop lop_s 0 PULSE({{vdd-0.6}} {{vdd-0.3}} 0 100p 100p {{tlo/2-100p}} {{tlo}})
-Vlon lon_s 0 PULSE({{vdd-0.3}} {{vdd-0.6}} 0 100p 100p {{tlo/2-100p}} {{tlo}})
+.include {root}/bench/lo.inc
 
 .control
 save v(rf_s) v(rf) v(ifp) v(ifn) v(xip.lop_g) v(xip.lon_g)
@@ -245,7 +218,7 @@ def main():
                                 quad_l=1 / (2 * math.pi * F_IF),
                                 steer_start=f"{-STEER_CURRENT:.6g}", steer_stop=f"{STEER_CURRENT:.6g}",
                                 steer_step=f"{STEER_STEP:.6g}"),
-        "tran": TRAN.format(common=common, frf=frf, f_if=F_IF, emf=EMF),
+        "tran": TRAN.format(common=common, frf=frf, f_if=F_IF, emf=EMF, root=os.getcwd()),
     }
     for name, text in decks.items():
         with open(os.path.join(folder, name + ".sp"), "w") as handle:

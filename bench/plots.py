@@ -76,33 +76,33 @@ def gain(records, out):
     save(fig, out, "gain_vs_rf.png")
 
 
-def if_response(records, out):
+def against_if(records, out, column, ylabel, title, name, reference=None, limit=None):
     fig, ax = figure()
-    curves = by_corner(read(records, "model_nf.csv"), "f_if_hz", "if_response_db")
+    curves = by_corner(read(records, "model_nf.csv"), "f_if_hz", column)
     for corner in CORNERS:
         f, db = curves[corner]
-        reference = db[min(range(len(f)), key=lambda i: abs(f[i] - 10e6))]
-        ax.semilogx([x / 1e6 for x in f], [value - reference for value in db], color=COLOURS[corner], label=corner)
-    ax.axhline(-3, color="0.3", ls="--", lw=1)
-    ax.axvline(40, color="0.3", ls=":", lw=1)
+        if reference:
+            level = db[min(range(len(f)), key=lambda i: abs(f[i] - reference))]
+            db = [value - level for value in db]
+        ax.semilogx([x / 1e6 for x in f], db, color=COLOURS[corner], label=corner)
+    if limit:
+        ax.axhline(limit[0], color="0.3", ls="--", lw=1)
+        ax.axvline(limit[1], color="0.3", ls=":", lw=1)
     ax.set_xlabel("IF frequency (MHz)")
-    ax.set_ylabel("IF response re 10 MHz (dB)")
-    ax.set_title("Loads and followers into 2 pF per pin (AC)", fontsize=9)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
     ax.legend(fontsize=7)
-    save(fig, out, "if_response.png")
+    save(fig, out, name)
+
+
+def if_response(records, out):
+    against_if(records, out, "if_response_db", "IF response re 10 MHz (dB)",
+               "Loads and followers into 2 pF per pin (AC)", "if_response.png", reference=10e6, limit=(-3, 40))
 
 
 def nf(records, out):
-    fig, ax = figure()
-    curves = by_corner(read(records, "model_nf.csv"), "f_if_hz", "nf_db")
-    for corner in CORNERS:
-        f, db = curves[corner]
-        ax.semilogx([x / 1e6 for x in f], db, color=COLOURS[corner], label=corner)
-    ax.set_xlabel("IF frequency (MHz)")
-    ax.set_ylabel("SSB NF, model (dB)")
-    ax.set_title("Model NF against the IF (white noise only)", fontsize=9)
-    ax.legend(fontsize=7)
-    save(fig, out, "nf_vs_if.png")
+    against_if(records, out, "nf_db", "SSB NF, model (dB)", "Model NF against the IF (white noise only)",
+               "nf_vs_if.png")
 
 
 def iip3(records, out):
