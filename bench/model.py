@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from measure import noise  # noqa: E402
 from measure.switching import period_average, probe_admittance, steering_table  # noqa: E402
-from measure.waveform import MeasureError, db20, read_table, tone  # noqa: E402
+from measure.waveform import MeasureError, db20, read_table, tone, worst  # noqa: E402
 from model import mixer  # noqa: E402
 
 F_IF = 10e6
@@ -402,13 +402,14 @@ def main():
         points[f] = (p, mixer.gain_db(p, f), transistor, switching)
 
     # figures
-    errors = []
+    errors = {}
     for f, (p, model_db, transistor_db, _) in points.items():
         tag = f"{f / 1e6:.0f}"
         print(f"model_db_{tag} = {model_db:.3f}")
         print(f"tran_db_{tag} = {transistor_db:.3f}")
-        errors.append(abs(model_db - transistor_db))
-    print(f"gain_error_db = {max(errors):.3f}")
+        errors[tag] = abs(model_db - transistor_db)
+    _, largest = worst(errors, "max")
+    print(f"gain_error_db = {largest:.3f}")
 
     p_mid = points[f_mid][0]
     print(f"nf_model_db = {mixer.nf_ssb(p_mid):.3f}")
