@@ -335,3 +335,35 @@ The frozen-state estimate stays the figure for the specification's NF row.
 A probe run at ss_cold first stopped the bench, because ngspice's first attempt at the operating point
 (dynamic gmin stepping) failed before true gmin stepping converged. The bench now treats a failed stepping
 method as a failure only where no later method completes.
+
+## ngspice threads and the IIP3 step check
+
+The noise and schematic-core IIP3 command benches ran ngspice with its default of two OpenMP threads,
+while `signoff` runs every deck on one. They now write a `.spiceinit` with `num_threads=1` into their run
+folder, as the model bench does. On one thread the IIP3 bench at ff_cold read fundamentals 0.38 dB higher
+(45.82 against 43.84 mV at -37 dBm per tone) and a clip margin of 11.23 against 11.86 dB. A run with the
+largest step halved throughout (2.5 ps) agreed with the single-thread run within 0.01 dB, so the
+two-thread results were the ones off. The binding IIP3 row moved from -7.11 to -7.79 dBm at ss_hot, and
+the noise estimate from 13.34 to 13.24 dB there.
+
+On one thread the step check read 0.83 dB at ff_cold and 0.80 dB at ss_cold against its 0.5 dB. These
+runs were made at ff_cold with `signoff sim ... iip3_sch --corner ff_cold` on copies of the bench:
+
+| try | step check at ff_cold |
+|---|---|
+| `trtol=1` | 0.83 dB, unchanged, because every step is already at the 5 ps limit |
+| gear integration | 1.58 dB |
+| a 100 MHz RC measurement filter on the IF ahead of the print grid | 0.72 dB |
+| levels of -41 and -36 dBm (the upper one 10.2 dB below clipping) | 0.63 dB |
+| 2.5 ps throughout, checked at 1.25 ps | 0.14 dB, but the bench takes twice its CPU time |
+| the check rerun at both phases (below) | 0.80 dB |
+
+The check had rerun only the 0 degree phase, so its IM3 bins also carried the second-order products that
+land there (f2 - f1 at 5 MHz, 2 f1 at 20 MHz), whose integration error the half difference of the two
+phases drops. It now reruns both phases and reads the move of the half difference, as the level's own
+IM3 is read. That brought ss_cold to 0.32 dB. At ff_cold the 5 MHz product still moves 0.80 dB as a
+complex bin, while its magnitude moves 0.01 dB, because the integration error sits nearly in quadrature
+with an IM3 that is small there (its slope reads 4.4, the NMOS and PMOS terms partly cancelling). The
+reported IIP3 at ff_cold comes from the 20 MHz side, whose check reads 0.20 dB. Halving the step
+throughout would meet the row, but the bench would then take about 90 CPU-minutes of the 150 that CI may
+use, so the row stays unmet at ff_cold and is listed in `signoff/pending`.
