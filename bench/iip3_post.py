@@ -31,8 +31,8 @@ TONE_BALANCE_DB = 0.1
 FLIP_RESIDUE = 1e-3
 CLIP_MARGIN_DB = 10.0
 
-# The step check reruns the lower level at both phases with the largest step
-# halved (step_LEVEL_0.dat and step_LEVEL_180.dat).
+# The step check reruns the lower level at phase 0 with the largest step halved
+# (step_LEVEL_0.dat).
 STEP_PATTERN = "step_*_0.dat"
 
 
@@ -104,54 +104,40 @@ def find_step(folder, lower_first):
     level = os.path.basename(lower_first)[len("iip3_"):]
     if os.path.basename(paths[0]) != "step_" + level:
         raise MeasureError(f"{paths[0]} is not a rerun of the lower level {lower_first}")
-    suffix = f"_{PHASES[0]}.dat"
-    return paths[0], paths[0][: -len(suffix)] + f"_{PHASES[1]}.dat"
+    return paths[0]
 
 
-def step_moves(coarse_pair, fine_pair, level):
+def step_moves(coarse_path, fine_path, level):
     """Each side's IM3 move when the largest step is halved, as 20 log10(1 + |delta| / IM3).
 
-    delta is the move of the IM3 bin in the half difference of the two phases, as
-    the level's own IM3 is read. A single phase would also carry the second-order
-    products that share the IM3 bins (f2 - f1 at 5 MHz, 2 f1 at 20 MHz), whose
-    integration error the half difference drops.
+    The phase 0 run's IM3 bin moved by |delta|. The 180 degree run's error is
+    taken as the same size, so the separated IM3 moved by at most |delta|.
     """
-    coarse = [read_table(path, NAMES) for path in coarse_pair]
-    fine = [read_table(path, NAMES) for path in fine_pair]
-    t = coarse[0]["time"]
-    start = t[0]
+    coarse, fine = (read_table(path, NAMES) for path in (coarse_path, fine_path))
+    start = coarse["time"][0]
+    if abs(fine["time"][0] - start) > 1e-3 * (coarse["time"][1] - coarse["time"][0]):
+        raise MeasureError(f"{fine_path} starts at {fine['time'][0]:g} s, not {start:g} s")
     stop = start + WINDOW
-    for wave, path in zip(coarse[1:] + fine, coarse_pair[1:] + fine_pair):
-        if abs(wave["time"][0] - start) > 1e-3 * (t[1] - t[0]):
-            raise MeasureError(f"{path} starts at {wave['time'][0]:g} s, not {start:g} s")
-    for wave, path in zip(fine, fine_pair):
-        if not wave["time"][1] - wave["time"][0] < 0.75 * (t[1] - t[0]):
-            raise MeasureError(f"{path} is not on a finer grid than {coarse_pair[0]}")
+    if not fine["time"][1] - fine["time"][0] < 0.75 * (coarse["time"][1] - coarse["time"][0]):
+        raise MeasureError(f"{fine_path} is not on a finer grid than {coarse_path}")
 
-    # All four runs are read on the coarse grid, so that what they share (a settling
+    # Both runs are read on the coarse grid, so that what they share (a settling
     # tail, say) leaks into the bins alike and only the integration error differs.
-    coarse = [{name: np.interp(t, wave["time"], wave[name]) for name in NAMES} for wave in coarse]
-    fine = [{name: np.interp(t, wave["time"], wave[name]) for name in NAMES} for wave in fine]
+    t = coarse["time"]
+    fine = {name: np.interp(t, fine["time"], fine[name]) for name in NAMES}
 
     def bin_of(wave, name, freq):
         return phasor(t, wave[name], freq, start, stop)
 
-    def odd(pair, name, freq):
-        return (bin_of(pair[0], name, freq) - bin_of(pair[1], name, freq)) / 2
-
     for freq in F_TONES:
-        for pair, paths in ((coarse, coarse_pair), (fine, fine_pair)):
-            same = abs(bin_of(pair[0], "emf", freq) + bin_of(pair[1], "emf", freq))
-            if same > FLIP_RESIDUE * abs(bin_of(pair[0], "emf", freq)):
-                raise MeasureError(f"{paths[1]} is not {paths[0]} with both tones inverted")
-        reference = odd(coarse, "emf", freq)
-        if abs(odd(fine, "emf", freq) - reference) > FLIP_RESIDUE * abs(reference):
-            raise MeasureError(f"{fine_pair[0]} does not have the source of {coarse_pair[0]}")
+        reference = bin_of(coarse, "emf", freq)
+        if abs(bin_of(fine, "emf", freq) - reference) > FLIP_RESIDUE * abs(reference):
+            raise MeasureError(f"{fine_path} does not have the source of {coarse_path}")
 
     moves = {}
     for side, products in SIDES.items():
         freq = products["im3"]
-        ratio = abs(odd(fine, "ifd", freq) - odd(coarse, "ifd", freq)) / level[side]["im3"]
+        ratio = abs(bin_of(fine, "ifd", freq) - bin_of(coarse, "ifd", freq)) / level[side]["im3"]
         moves[side] = db20(1 + ratio)
     return moves
 
@@ -166,7 +152,7 @@ def measure(folder, step=True):
         )
 
     side, results = sides_iip3(levels)
-    moves = step_moves(lower_pair, find_step(folder, lower_pair[0]), lower) if step else {}
+    moves = step_moves(lower_pair[0], find_step(folder, lower_pair[0]), lower) if step else {}
     figures = {
         "iip3_dbm": results[side]["iip3_dbm"],
         "im3_slope": results[side]["im3_slope"],

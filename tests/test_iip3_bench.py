@@ -44,12 +44,11 @@ def write_run(path, dbm, flip, fund, im3_lo, im3_hi, second=0.0, clip_db=20.0, b
 
 
 def write_bench(folder, im3_lo=2e-6, im3_hi=4e-6, im3_slope=3.0, second=3e-6, move_lo=0.0, move_hi=0.0,
-                step_flip=False, step_second=0.0, **options):
+                step_flip=False, **options):
     """Two levels 5 dB apart: -45 dBm with 20 mV fundamentals, and -40 dBm.
 
-    The step-check runs are the -45 dBm runs on a grid twice as fine, with
-    move_lo and move_hi added in phase to their IM3 products and step_second to
-    their second-order products.
+    The step-check run is the -45 dBm, 0 degree run on a grid twice as fine,
+    with move_lo and move_hi added in phase to its IM3 products.
     """
     for dbm, rise in ((-45, 0.0), (-40, 5.0)):
         fund = 0.02 * 10 ** (rise / 20)
@@ -57,9 +56,8 @@ def write_bench(folder, im3_lo=2e-6, im3_hi=4e-6, im3_slope=3.0, second=3e-6, mo
         for phase in ("0", "180"):
             write_run(folder / f"iip3_{dbm}_{phase}.dat", dbm, phase == "180", fund,
                       im3_lo * grow, im3_hi * grow, second * 10 ** (2 * rise / 20), **options)
-    for phase in ("0", "180"):
-        write_run(folder / f"step_-45_{phase}.dat", -45, (phase == "180") != step_flip, 0.02, im3_lo + move_lo,
-                  im3_hi + move_hi, second + step_second, step=STEP / 2, **options)
+    write_run(folder / "step_-45_0.dat", -45, step_flip, 0.02, im3_lo + move_lo, im3_hi + move_hi, second,
+              step=STEP / 2, **options)
 
 
 # Known answer: at -45 dBm, 20 mV against 2 uV is 80 dB (IIP3 -5 dBm) and
@@ -146,13 +144,6 @@ def test_common_settling_tail(tmp_path):
     assert tail["im3_step_db"] == pytest.approx(0.0, abs=0.01)
 
 
-# The second-order products on the IM3 bins may move with the step; the
-# half difference drops them, as it does in the level's own IM3.
-def test_step_ignores_second_order_moves(tmp_path):
-    write_bench(tmp_path, step_second=2e-6)
-    assert iip3_post.measure(tmp_path)["im3_step_db"] == pytest.approx(0.0, abs=0.002)
-
-
 def test_step_move_larger_than_the_im3(tmp_path):
     # the bin moving against the product reads by its size, 2.5 uV on 2 uV is 7.04 dB
     write_bench(tmp_path, move_lo=-2.5e-6)
@@ -171,9 +162,6 @@ def test_step_run_missing_or_garbled(tmp_path):
     path.write_text(path.read_text()[: len(path.read_text()) // 2] + "garbled\n")
     with pytest.raises(MeasureError):
         iip3_post.measure(tmp_path)
-    (tmp_path / "step_-45_180.dat").unlink()
-    with pytest.raises(MeasureError):
-        iip3_post.measure(tmp_path)
     path.unlink()
     with pytest.raises(MeasureError, match="step-check"):
         iip3_post.measure(tmp_path)
@@ -182,18 +170,10 @@ def test_step_run_missing_or_garbled(tmp_path):
         iip3_post.measure(tmp_path)
 
 
-@pytest.mark.parametrize("phase", ["0", "180"])
-def test_step_run_on_the_same_grid(tmp_path, phase):
+def test_step_run_on_the_same_grid(tmp_path):
     write_bench(tmp_path)
-    (tmp_path / f"step_-45_{phase}.dat").write_text((tmp_path / f"iip3_-45_{phase}.dat").read_text())
+    (tmp_path / "step_-45_0.dat").write_text((tmp_path / "iip3_-45_0.dat").read_text())
     with pytest.raises(MeasureError, match="finer grid"):
-        iip3_post.measure(tmp_path)
-
-
-def test_step_runs_not_inverted(tmp_path):
-    write_bench(tmp_path)
-    (tmp_path / "step_-45_180.dat").write_text((tmp_path / "step_-45_0.dat").read_text())
-    with pytest.raises(MeasureError, match="inverted"):
         iip3_post.measure(tmp_path)
 
 

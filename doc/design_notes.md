@@ -327,8 +327,8 @@ a1 comes from the same probe. With the 1 H feed the LO-rate bounce at `cs` diffe
 which cost try 4 its accuracy, so the probe now keeps the inductor in place.
 
 The static sweep still gives the crossing window, the slope of the gates and the folding of white noise
-for the model's noise figure. The model's NF (7.0 to 8.2 dB) sits well below the frozen-state estimate
-(11.7 to 13.3 dB), because the model leaves out the IF followers, the LO buffer and the switch-current loop,
+for the model's noise figure. The model's NF (6.9 to 8.1 dB) sits well below the frozen-state estimate
+(10.6 to 13.2 dB), because the model leaves out the IF followers, the LO buffer and the switch-current loop,
 and its white noise ahead of the switches follows eq. (12) with gamma = 1 rather than the kit's devices.
 The frozen-state estimate stays the figure for the specification's NF row.
 
@@ -358,12 +358,13 @@ runs were made at ff_cold with `signoff sim ... iip3_sch --corner ff_cold` on co
 | 2.5 ps throughout, checked at 1.25 ps | 0.14 dB, but the bench takes twice its CPU time |
 | the check rerun at both phases (below) | 0.80 dB |
 
-The check had rerun only the 0 degree phase, so its IM3 bins also carried the second-order products that
-land there (f2 - f1 at 5 MHz, 2 f1 at 20 MHz), whose integration error the half difference of the two
-phases drops. It now reruns both phases and reads the move of the half difference, as the level's own
-IM3 is read. That brought ss_cold to 0.32 dB. At ff_cold the 5 MHz product still moves 0.80 dB as a
-complex bin, while its magnitude moves 0.01 dB, because the integration error sits nearly in quadrature
-with an IM3 that is small there (its slope reads 4.4, the NMOS and PMOS terms partly cancelling). The
-reported IIP3 at ff_cold comes from the 20 MHz side, whose check reads 0.20 dB. Halving the step
-throughout would meet the row, but the bench would then take about 90 CPU-minutes of the 150 that CI may
-use, so the row stays unmet at ff_cold and is listed in `signoff/pending`.
+The check reruns only the 0 degree phase, so its IM3 bins also carry the second-order products that land
+there (f2 - f1 at 5 MHz, 2 f1 at 20 MHz), whose integration error the half difference of the two phases
+drops. Rerun at both phases and read as the level's own IM3 is read, the check gave 0.32 dB at ss_cold, but
+still 0.80 dB at ff_cold. There the 5 MHz product's magnitude moves only 0.01 dB while the complex bin
+moves 0.80 dB, because the integration error sits nearly in quadrature with an IM3 that is small there (its
+slope reads 4.4, the NMOS and PMOS terms partly cancelling). The reported IIP3 at ff_cold comes from the
+20 MHz side and moved 0.06 dB between 5 and 2.5 ps throughout. The second rerun costs about 11 CPU-minutes
+over the five corners, and halving the step throughout about 45, and the CI run with the second rerun took
+166 CPU-minutes against 150. The check therefore stays as a single-phase bound, and the row is listed as
+unmet at the two cold corners in `signoff/pending`.
