@@ -31,20 +31,20 @@ core is drawn in Magic and simulated from its extraction.
 ## Results
 
 The figures below come from one CI run on this machine (8 cores): `.ci/run` in a fresh clone with an empty
-HOME, which ran pytest (118 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
-`signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted fault. The commit after that run
-changes only this file and the design notes. The mixer
-core is simulated from its capacitance-only extraction in every row that the specification takes on the
-extracted core (gain, IF bandwidth, offset) and in the stretch IIP3 row. The binding IIP3 row keeps the
-schematic core, and the other blocks are schematics with estimated wire loads. No figure comes from the
-model, which is not built yet. The corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C, low poly and MIM),
-ss_cold (1.71 V, -40 C, high), ff_cold (1.71 V, -40 C, high) and ff_hot (1.89 V, 85 C, low).
+HOME at commit 8433fe0, which ran pytest (173 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF
+PASS) and on `signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted faults. The commits after
+that run change only the documents and the list of open items. The mixer core is simulated from its capacitance-only extraction in
+every row except the binding IIP3 row, which keeps the schematic core, and the other blocks are schematics
+with estimated wire loads. The model row compares the model, with parameters from that corner's block
+simulations, against the same bench's own transistor transients. The corners are tt (1.80 V, 27 C), ss_hot
+(1.71 V, 85 C, low poly and MIM), ss_cold (1.71 V, -40 C, high), ff_cold (1.71 V, -40 C, high) and ff_hot
+(1.89 V, 85 C, low). The datasheet (`doc/datasheet.md`) gives the worst, typical and best figure of each row.
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
 | conversion gain, 2.40 to 2.48 GHz | at least 12 dB | 14.89 dB (up to 18.77 dB) | ss_hot, 2.48 GHz | extracted core | met |
-| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 13.34 dB | ss_hot | schematic, frozen-state estimate | met |
-| IIP3, tones at 10 and 15 MHz IF | at least -12 dBm | -7.11 dBm (slope 3.02) | ss_hot | schematic core | met |
+| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 13.24 dB | ss_hot | extracted core, frozen-state estimate | met |
+| IIP3, tones at 10 and 15 MHz IF | at least -12 dBm | -7.79 dBm (slope 2.76) | ss_hot | schematic core | met |
 | IF -3 dB bandwidth into 2 pF | at least 40 MHz | 221 MHz | ss_cold | extracted core | met |
 | IF DC offset, 20 mismatch samples | within 30 mV | -13.0 mV | tt | extracted core | met |
 | supply power | at most 18 mW | 15.95 mW | tt | extracted core | met |
@@ -53,8 +53,11 @@ ss_cold (1.71 V, -40 C, high), ff_cold (1.71 V, -40 C, high) and ff_hot (1.89 V,
 | whole IP from a supply ramp, gain at 2.44 GHz | at least 12 dB | 14.96 dB (17.54 dB at tt) | ss_hot | extracted core | met |
 | LO swing loop, overshoot of a step recovery | at most 20 % | 10.5 % | ss_cold | schematic | met |
 | bias start-up from a 100 us ramp | starts | starts | every corner | schematic | met |
-| model against transistor gain | within 1.5 dB | none | | model not built | open |
-| sequencer bench, reset test, flow | | none | | not built | open |
+| model against transistor gain | within 1.5 dB | 0.40 dB (0.10 dB at tt) | ss_hot | model and extracted core | met |
+| sequencer bench, failed checks | none | 0 of 429 checks in 14 cases | | RTL in Icarus | met |
+| sequencer reset, unknown outputs | none | 0 in 36 cases | | RTL in Icarus | met |
+| sequencer routing violations | none | 0 | | stock OpenROAD flow, sky130hd | met |
+| sequencer slack, slow and fast Liberty corners | at least 0 ns | 0.161 ns (slow), 0.093 ns (fast), both hold | | stock OpenROAD flow | met |
 | gain boost over the reference core (stretch) | at least 3 dB | 15.27 dB at equal headroom, 11.61 dB with the same loads | tt | extracted core | met |
 | IIP3 after extraction (stretch) | at least -12 dBm | -6.72 dBm (slope 2.33, worse single level) | ff_cold | extracted core | met |
 
@@ -69,18 +72,35 @@ Our own rows from the design reviews are in the same run:
 | mismatch sigma of the step 1 forced drop, 20 samples | at most 25 mV | 8.1 mV | tt |
 | self-test cut in step 3 and restarted | pass | pass | every corner |
 | self-test with the LO running through the test | pass | pass | ff_cold |
-| IM3 move with the largest step halved | at most 0.5 dB | 0.27 dB | ff_cold |
+| IM3 move with the largest step halved | at most 0.5 dB | 0.83 dB (0.80 dB at ss_cold, 0.13 dB or less elsewhere) | ff_cold, unmet and listed in `signoff/pending` |
 | switch current over the in-band RF current per volt | at least 60 mV | 36.8 mV (57.6 mV at ss_hot) | ff_cold, unmet and listed in `signoff/pending` |
 
-The binding IIP3 row reads -7.11 dBm (ss_hot) to -4.84 dBm (ff_hot), with IM3 slopes of 2.56 to 3.02 between
--42 and -37 dBm per tone and at least 11.9 dB between the upper level and clipping. Where the slope is
-off 3 by more than 0.5 the bench prints the worse single-level figure instead. The self-test and restart
-decks hold both LO pins at their common mode, as a tester without a 2.4 GHz source would, because the
-sequencer holds the LO buffer in every step. One run with the LO running (`selftest_lo`, at ff_cold) reads
-the same word and drops within 1.3 mV. The planted faults are
-caught: the LO buffer's `force_n` input tied low fails the `selftest` row at every corner, and the B halves
-of the switching pair taken to the wrong load in the drawing script fail LVS in `signoff/core.toml`. The
-drawn core is 10 644 um2 (117.0 um by 91.0 um, below).
+The binding IIP3 row reads -7.79 dBm (ss_hot) to -5.48 dBm (ff_hot), with IM3 slopes of 2.55 to 3.05 between
+-42 and -37 dBm per tone and at least 11.2 dB between the upper level and clipping. Where the slope is off 3
+by more than 0.5 the bench prints the worse single-level figure instead. The step check reruns the lower
+level's 0 degree run with a 2.5 ps step, and its bin also carries a second-order product, so at the cold
+corners it reads 0.80 to 0.83 dB while the reported IIP3 moved 0.06 dB at ff_cold in a run at 2.5 ps
+throughout (design notes). The noise and IIP3 command benches now run ngspice on one thread, as the decks
+do, which moved the IIP3 at ss_hot from -7.11 to -7.79 dBm and the noise estimate there from 13.34 to
+13.24 dB against the runs before. The self-test and restart decks hold both LO pins at their common mode,
+as a tester without a 2.4 GHz source would, because the sequencer holds the LO buffer in every step. One run
+with the LO running (`selftest_lo`, at ff_cold) reads the same word.
+
+The model (`model/mixer.py`) computes the gain from the series C1-L-C2 network of "An Improved Active Mixer
+Architecture for Millimeter Wave Applications" (Section II) and the switches' noise from its Section IV. Its
+bench takes gm, the drain admittance, the inductor, the loads and the followers from AC runs of the
+extracted core, and the switches' admittance at `cs` and their conversion from a short transient with the LO
+running and a small probe current. It agrees with its own transistor transients within 0.10 to 0.40 dB. Its
+noise figure (6.9 to 8.1 dB) leaves out the LO buffer, the followers and the switch-current loop, and reads
+well below the frozen-state estimate, which stays the figure for the NF row. `make records` runs the model
+bench at every corner and the IIP3 and noise benches at ss_hot, and `make plots` draws the datasheet's curves
+from those records.
+
+Four planted faults are caught. The LO buffer's `force_n` input tied low fails the `selftest` row at every
+corner. Mn1's reference diode in the bias block drawn twice as wide halves Mn1's current (the model's gm
+falls) and fails `window_margin`. The sequencer's expected pattern with its last bit inverted fails the
+`logic` row. The B halves of the switching pair taken to the wrong load in the drawing script fail LVS in
+`signoff/core.toml`. The drawn core is 10 644 um2 (117.0 um by 91.0 um, below).
 
 ![The drawn mixer core](doc/samrix_core.png)
 
@@ -104,26 +124,32 @@ passives, now decides in 3.26 ns there with larger hold capacitors. One miss sta
 
 ### CPU time
 
-The CI run took 1080 s of wall time (18 minutes) and 7368 s of user time (123 CPU-minutes) with up to 8
-simulations side by side, within the budget of 150 CPU-minutes. On a 2-core machine that is about 62
-minutes. The table sums the wall time of each single-threaded run (folder creation to its last file) in
-that CI run, which is close to its CPU time when every core is busy. The noise bench runs its transient
-beside the frozen states, so its CPU time is about half again its wall time.
+The CI run took 1674 s of wall time (28 minutes) and 10 904 s of user time (182 CPU-minutes) with up to 8
+simulations side by side. That is above the budget of 150 CPU-minutes, and the overrun is listed in
+`signoff/pending`. The machine ran slower that day than in the earlier run of 123 CPU-minutes: the benches
+that did not change took 1.4 to 1.6 times their earlier time (`iip3` 653 against 476 s a run, `function` 366
+against 227 s, `gain` 45 against 32 s), and the three `gain` runs at tt, run again after the CI run, took 52
+CPU-seconds each against 32. At the earlier speed the same work comes to about 130 CPU-minutes. On a 2-core machine at the
+measured speed it is about 91 minutes, within CI's 120. The table sums the wall time of each single-threaded
+run (folder creation to its last file) in that CI run, which is close to its CPU time when every core is busy.
 
 | bench | runs | minutes | seconds per run |
 |---|---|---|---|
-| `iip3` (extracted core) | 5 | 39.7 | 476 |
-| `iip3_sch` (schematic core, with the step check) | 5 | 32.4 | 388 |
-| `function` | 5 | 18.9 | 227 |
-| `gain` | 16 | 8.5 | 32 |
-| `offset` | 20 | 6.3 | 19 |
-| `selftest` (LO muted) | 25 (5 corners, 20 samples) | 4.7 | 11 |
-| `noise` | 5 | 4.2 | 51 |
-| `selftest_lo` (LO running) | 1 | 3.0 | 182 |
-| `restart` (LO muted) | 5 | 1.6 | 19 |
-| `selftest` under the planted fault | 5 | 1.0 | 12 |
-| `conv`, `oppoint`, `lobuf`, `comp`, `isw`, `ifbw`, `startup` | 51 | 3.7 | |
-| `signoff/core.toml` and pytest | | under 1 | |
+| `iip3` (extracted core) | 5 | 54.4 | 653 |
+| `iip3_sch` (schematic core, with the step check) | 5 | 42.0 | 504 |
+| `function` | 5 | 30.5 | 366 |
+| `gain` | 16 | 12.0 | 45 |
+| `model` (two ngspice runs at a time) | 5 | 11.5 | 138 |
+| `offset` | 20 | 8.8 | 26 |
+| `selftest` (LO muted) | 25 (5 corners, 20 samples) | 5.7 | 14 |
+| `selftest_lo` (LO running) | 1 | 4.0 | 241 |
+| `noise` | 5 | 3.7 | 45 |
+| `selftest` under the planted `force_n` fault | 5 | 2.7 | |
+| `conv` | 1 | 2.3 | 136 |
+| `restart` (LO muted) | 5 | 2.2 | 26 |
+| `flow` (OpenROAD, two threads) | 1 | 2.0 | 121 (116 CPU-seconds) |
+| `lobuf`, `oppoint`, `comp`, `isw`, `ifbw`, `startup`, the other two faults | 62 | 3.0 | |
+| `logic`, `reset`, `signoff/core.toml` and pytest | | under 1 | |
 
 ## Using it
 

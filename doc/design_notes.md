@@ -239,6 +239,14 @@ not a whole number of its samples).
 With these changes the CI run of the README took 123 CPU-minutes (18 minutes on 8 cores), and an earlier
 run of the same benches 129.
 
+The model, the sequencer's benches and flow, and two more planted faults then came in. Three CI runs on one
+day read 148, 166 and 182 CPU-minutes while the work went down between the last two (the step check lost
+its second rerun and the inductor fault, which reran the whole-IP bench at every corner, gave way to the
+bias fault, which a 1 s operating point catches). The benches that did not change took 1.4 to 1.6 times
+their time in the 123-minute run, so the machine's speed moved more than the work did. At that run's speed
+the last CI run is about 130 CPU-minutes. The measured 182 stays above the 150 budget and is listed in
+`signoff/pending`. The two IIP3 benches take about half of it.
+
 ## Drawing the core
 
 The kit's MIM generator clamps a side at 30 um and the KLayout deck refuses sides over 40 um, so Cin (45 um)
