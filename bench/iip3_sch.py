@@ -81,9 +81,6 @@ def main():
     with open(os.path.join(folder, "iip3_sch.sp"), "w") as handle:
         handle.write(deck)
 
-    # ngspice reads .spiceinit from its working folder; built with OpenMP it runs two threads unless told
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
     with open(os.path.join(folder, "iip3_sch.log"), "w") as log:
         code = subprocess.call(["ngspice", "-b", "iip3_sch.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, "iip3_sch.log")) as handle:

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from measure import noise  # noqa: E402
+from measure.ngspice import FAILURES  # noqa: E402
 from measure.switching import period_average, probe_admittance, steering_table  # noqa: E402
 from measure.waveform import MeasureError, db20, read_table, tone, worst  # noqa: E402
 from model import mixer  # noqa: E402
@@ -27,9 +28,6 @@ EMF = 5e-3
 # small against the 134 uA that the RF leaves in the inductor at 5 mV EMF and tt
 PROBE = 50e-6
 GAMMA = 1.0
-
-FAILURES = re.compile(r"\berror\b|aborted|doanalyses|without convergence|timestep too small|transient op"
-                      r"|stepping failed|singular", re.IGNORECASE)
 
 COMMON = """\
 .include {header}
@@ -73,8 +71,6 @@ set wr_singlescale
 alter vfp dc = {vdd}
 alter vfn dc = 0
 op
-let isw_op = l.xip.lfeed#branch
-echo "isw_op $&isw_op"
 
 * transconductance from the pin, and the pin over the EMF
 alter @vrf[acmag] = 1
@@ -230,12 +226,6 @@ def feed_top(root, folder):
     return path
 
 
-def single_thread(folder):
-    # ngspice reads .spiceinit from its working folder; built with OpenMP it runs two threads unless told
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-
-
 def ngspice(folder, name):
     # stderr has its own file, because its notes would land inside the buffered echo lines
     log = open(os.path.join(folder, name + ".log"), "w")
@@ -328,7 +318,6 @@ def main():
     for name, text in decks.items():
         with open(os.path.join(folder, name + ".sp"), "w") as handle:
             handle.write(text)
-    single_thread(folder)
 
     # two runs at a time, the longest first
     queue = list(decks)

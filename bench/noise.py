@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from measure import noise  # noqa: E402
+from measure.ngspice import FAILURES  # noqa: E402
 from measure.waveform import MeasureError, crossing_share, db20, read_table, spice_number, tone  # noqa: E402
 
 F_IF = 10e6
@@ -24,9 +25,6 @@ RF_STOPS = ["0", "vdd", "bleed_off", "xip.cs", "xip.lop_g", "xip.lon_g", "xip.if
             "xip.vbn", "xip.vbp"]
 SOURCE = "rrf"
 LOADS = ["xip.ifp_i", "xip.ifn_i"]
-
-FAILURES = re.compile(r"\berror\b|aborted|doanalyses|without convergence|timestep too small|transient op"
-                      r"|stepping failed|singular", re.IGNORECASE)
 
 
 COMMON = """\
@@ -140,9 +138,6 @@ echo "tran done"
 
 
 def ngspice(folder, name):
-    # ngspice reads .spiceinit from its working folder; built with OpenMP it runs two threads unless told
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
     log = open(os.path.join(folder, name + ".log"), "w")
     return subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
                             stderr=subprocess.STDOUT), log

@@ -54,14 +54,18 @@ def drain_loss(omega, gms, L, r, C2, g1):
     return g1 * (1 + complex(r, omega * L) * complex(gms, omega * C2))
 
 
+def network_denominator(omega, gms, L, r, C1, C2, g1=0.0):
+    """The network's denominator, G + j H of eq. (2) and (3) with our drain loss added."""
+    return complex(G(omega, gms, L, r, C1, C2), H(omega, gms, L, r, C1, C2)) + drain_loss(omega, gms, L, r, C2, g1)
+
+
 def current_transfer(omega, gms, L, r, C1, C2, g1=0.0):
     """Eq. (1) without its switching factor and load: the share of the transconductor's
     current that reaches the switches.
 
     i_s / (gm v_rf) = gms / (G + j H + drain loss)
     """
-    denominator = complex(G(omega, gms, L, r, C1, C2), H(omega, gms, L, r, C1, C2))
-    return gms / (denominator + drain_loss(omega, gms, L, r, C2, g1))
+    return gms / network_denominator(omega, gms, L, r, C1, C2, g1)
 
 
 def omega_r(gms, L, r, C1, C2):
@@ -91,9 +95,7 @@ def drain_voltage(omega, gms, L, r, C1, C2, g1=0.0):
 
     V_gmd / I_sc = (1 + (r + j w L)(gms + j w C2)) / (G + j H + drain loss)
     """
-    denominator = complex(G(omega, gms, L, r, C1, C2), H(omega, gms, L, r, C1, C2))
-    denominator += drain_loss(omega, gms, L, r, C2, g1)
-    return (1 + complex(r, omega * L) * complex(gms, omega * C2)) / denominator
+    return (1 + complex(r, omega * L) * complex(gms, omega * C2)) / network_denominator(omega, gms, L, r, C1, C2, g1)
 
 
 def pin_voltage(H_in, H_rev, gm, v_gmd):

@@ -376,3 +376,12 @@ slope reads 4.4, the NMOS and PMOS terms partly cancelling). The reported IIP3 a
 over the five corners, and halving the step throughout about 45, and the CI run with the second rerun took
 166 CPU-minutes against 150. The check therefore stays as a single-phase bound, and the row is listed as
 unmet at the two cold corners in `signoff/pending`.
+
+## Planted circuit fault that moves the model
+
+The first choice was the inductor written 100n for 10n, aimed at `gain_boost`. In CI the fault check
+judged nothing, because a stretch row gates nothing. Aimed at `function_tt` it was caught (-4.2 dB at tt),
+but that reran the whole-IP bench at every corner, about 8 CPU-minutes. The fault is now Mn1's reference
+diode in the bias block drawn 4.8 um wide, the width of the follower reference beside it. Mn1 mirrors
+about half its current, the in-band gm that `oppoint` reads falls from 52.8 to 32.6 mS at tt, and
+`window_margin` fails at every corner within a few seconds of operating points.
