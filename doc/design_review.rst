@@ -30,7 +30,7 @@ First review
        use L = 0.4 um. The padding was placed just below the transfer peak so that MIM at +11.5 % stays
        on the flat side.
      - ``gain`` at 2.40, 2.44 and 2.48 GHz at every corner (least 14.5 dB, ss_hot at 2.40 GHz). The
-       ``model`` bench reads the network's current transfer at every corner (0.84 to 0.96 at 2.44 GHz)
+       ``model`` bench reads the network's current transfer at every corner (0.85 to 0.98 at 2.44 GHz)
        and matches the transistors' gain within 0.4 dB. No run with L shorted was made against it.
    * - DR2
      - With only about 60 fF at each load node, the load settles to the full forced drop every half

@@ -31,7 +31,7 @@ core is drawn in Magic and simulated from its extraction.
 ## Results
 
 The figures below come from one CI run on this machine (8 cores): `.ci/run` in a fresh clone with an empty
-HOME at commit 8433fe0, which ran pytest (173 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF
+HOME at commit 207f793, which ran pytest (173 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF
 PASS) and on `signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted faults. The commits after
 that run change only the documents and the list of open items. The mixer core is simulated from its capacitance-only extraction in
 every row except the binding IIP3 row, which keeps the schematic core, and the other blocks are schematics
@@ -43,8 +43,8 @@ simulations, against the same bench's own transistor transients. The corners are
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
 | conversion gain, 2.40 to 2.48 GHz | at least 12 dB | 14.89 dB (up to 18.77 dB) | ss_hot, 2.48 GHz | extracted core | met |
-| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 13.24 dB | ss_hot | extracted core, frozen-state estimate | met |
-| IIP3, tones at 10 and 15 MHz IF | at least -12 dBm | -7.79 dBm (slope 2.76) | ss_hot | schematic core | met |
+| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 13.34 dB | ss_hot | extracted core, frozen-state estimate | met |
+| IIP3, tones at 10 and 15 MHz IF | at least -12 dBm | -7.11 dBm (slope 3.02) | ss_hot | schematic core | met |
 | IF -3 dB bandwidth into 2 pF | at least 40 MHz | 221 MHz | ss_cold | extracted core | met |
 | IF DC offset, 20 mismatch samples | within 30 mV | -13.0 mV | tt | extracted core | met |
 | supply power | at most 18 mW | 15.95 mW | tt | extracted core | met |
@@ -72,17 +72,12 @@ Our own rows from the design reviews are in the same run:
 | mismatch sigma of the step 1 forced drop, 20 samples | at most 25 mV | 8.1 mV | tt |
 | self-test cut in step 3 and restarted | pass | pass | every corner |
 | self-test with the LO running through the test | pass | pass | ff_cold |
-| IM3 move with the largest step halved | at most 0.5 dB | 0.83 dB (0.80 dB at ss_cold, 0.13 dB or less elsewhere) | ff_cold, unmet and listed in `signoff/pending` |
+| IM3 move with the largest step halved | at most 0.5 dB | 0.27 dB | ff_cold |
 | switch current over the in-band RF current per volt | at least 60 mV | 36.8 mV (57.6 mV at ss_hot) | ff_cold, unmet and listed in `signoff/pending` |
 
-The binding IIP3 row reads -7.79 dBm (ss_hot) to -5.48 dBm (ff_hot), with IM3 slopes of 2.55 to 3.05 between
--42 and -37 dBm per tone and at least 11.2 dB between the upper level and clipping. Where the slope is off 3
-by more than 0.5 the bench prints the worse single-level figure instead. The step check reruns the lower
-level's 0 degree run with a 2.5 ps step, and its bin also carries a second-order product, so at the cold
-corners it reads 0.80 to 0.83 dB while the reported IIP3 moved 0.06 dB at ff_cold in a run at 2.5 ps
-throughout (design notes). The noise and IIP3 command benches now run ngspice on one thread, as the decks
-do, which moved the IIP3 at ss_hot from -7.11 to -7.79 dBm and the noise estimate there from 13.34 to
-13.24 dB against the runs before. The self-test and restart decks hold both LO pins at their common mode,
+The binding IIP3 row reads -7.11 dBm (ss_hot) to -4.84 dBm (ff_hot), with IM3 slopes of 2.56 to 3.02 between
+-42 and -37 dBm per tone and at least 11.9 dB between the upper level and clipping. Where the slope is off 3
+by more than 0.5 the bench prints the worse single-level figure instead. The self-test and restart decks hold both LO pins at their common mode,
 as a tester without a 2.4 GHz source would, because the sequencer holds the LO buffer in every step. One run
 with the LO running (`selftest_lo`, at ff_cold) reads the same word.
 
@@ -91,7 +86,7 @@ Architecture for Millimeter Wave Applications" (Section II) and the switches' no
 bench takes gm, the drain admittance, the inductor, the loads and the followers from AC runs of the
 extracted core, and the switches' admittance at `cs` and their conversion from a short transient with the LO
 running and a small probe current. It agrees with its own transistor transients within 0.10 to 0.40 dB. Its
-noise figure (6.9 to 8.1 dB) leaves out the LO buffer, the followers and the switch-current loop, and reads
+noise figure (7.0 to 8.2 dB) leaves out the LO buffer, the followers and the switch-current loop, and reads
 well below the frozen-state estimate, which stays the figure for the NF row. `make records` runs the model
 bench at every corner and the IIP3 and noise benches at ss_hot, and `make plots` draws the datasheet's curves
 from those records.
@@ -124,31 +119,31 @@ passives, now decides in 3.26 ns there with larger hold capacitors. One miss sta
 
 ### CPU time
 
-The CI run took 1674 s of wall time (28 minutes) and 10 904 s of user time (182 CPU-minutes) with up to 8
+The CI run took 1788 s of wall time (30 minutes) and 10 702 s of user time (178 CPU-minutes) with up to 8
 simulations side by side. That is above the budget of 150 CPU-minutes, and the overrun is listed in
-`signoff/pending`. The machine ran slower that day than in the earlier run of 123 CPU-minutes: the benches
-that did not change took 1.4 to 1.6 times their earlier time (`iip3` 653 against 476 s a run, `function` 366
-against 227 s, `gain` 45 against 32 s), and the three `gain` runs at tt, run again after the CI run, took 52
-CPU-seconds each against 32. At the earlier speed the same work comes to about 130 CPU-minutes. On a 2-core machine at the
-measured speed it is about 91 minutes, within CI's 120. The table sums the wall time of each single-threaded
-run (folder creation to its last file) in that CI run, which is close to its CPU time when every core is busy.
+`signoff/pending`. For its first 20 minutes `make records` ran beside it on the same 8 cores. The CI run
+before it, on the same benches except for the ngspice init of the command benches (design notes), took
+182 CPU-minutes alone. The benches that did not change took 1.4 to 1.6 times their time in the earlier run
+of 123 CPU-minutes (`iip3` 597 against 476 s a run, `function` 365 against 227 s), so the machine ran slower
+that day. On a 2-core machine at the measured speed the run is about 90 minutes, within CI's 120. The table
+sums the wall time of each single-threaded run (folder creation to its last file) in that CI run.
 
 | bench | runs | minutes | seconds per run |
 |---|---|---|---|
-| `iip3` (extracted core) | 5 | 54.4 | 653 |
-| `iip3_sch` (schematic core, with the step check) | 5 | 42.0 | 504 |
-| `function` | 5 | 30.5 | 366 |
-| `gain` | 16 | 12.0 | 45 |
-| `model` (two ngspice runs at a time) | 5 | 11.5 | 138 |
-| `offset` | 20 | 8.8 | 26 |
-| `selftest` (LO muted) | 25 (5 corners, 20 samples) | 5.7 | 14 |
-| `selftest_lo` (LO running) | 1 | 4.0 | 241 |
-| `noise` | 5 | 3.7 | 45 |
-| `selftest` under the planted `force_n` fault | 5 | 2.7 | |
-| `conv` | 1 | 2.3 | 136 |
-| `restart` (LO muted) | 5 | 2.2 | 26 |
-| `flow` (OpenROAD, two threads) | 1 | 2.0 | 121 (116 CPU-seconds) |
-| `lobuf`, `oppoint`, `comp`, `isw`, `ifbw`, `startup`, the other two faults | 62 | 3.0 | |
+| `iip3` (extracted core) | 5 | 49.8 | 597 |
+| `iip3_sch` (schematic core, with the step check) | 5 | 44.6 | 536 |
+| `function` | 5 | 30.5 | 365 |
+| `gain` | 16 | 30.2 | 113 |
+| `model` (two ngspice runs at a time) | 5 | 12.9 | 154 |
+| `offset` | 20 | 9.2 | 27 |
+| `noise` | 5 | 6.9 | 83 |
+| `selftest` (LO muted) | 25 (5 corners, 20 samples) | 6.4 | 15 |
+| `selftest_lo` (LO running) | 1 | 3.5 | 209 |
+| `conv` | 1 | 2.5 | 151 |
+| `restart` (LO muted) | 5 | 2.1 | 25 |
+| `selftest` under the planted `force_n` fault | 5 | 2.0 | |
+| `flow` (OpenROAD, two threads) | 1 | 2.0 | |
+| `lobuf`, `oppoint`, `comp`, `isw`, `ifbw`, `startup`, the other two faults | 62 | 2.5 | |
 | `logic`, `reset`, `signoff/core.toml` and pytest | | under 1 | |
 
 ## Using it

@@ -66,7 +66,7 @@ corner moves the load drop, so each slow and fast MOS corner takes the poly corn
 ## Electrical characteristics
 
 Every figure below is from the CI run that the README names (`signoff run signoff/samrix.toml`, commit
-8433fe0), over the five corners and, where the row asks, 20 mismatch samples at tt, except the model's noise
+207f793), over the five corners and, where the row asks, 20 mismatch samples at tt, except the model's noise
 figure, which comes from `make records` on the same sources. "Extracted core" means the
 drawn mixer core simulated from its capacitance-only extraction with the other blocks as schematics.
 
@@ -75,9 +75,9 @@ drawn mixer core simulated from its capacitance-only extraction with the other b
 | conversion gain | 2.40 to 2.48 GHz, 10 MHz IF, IF over RF pin voltage | at least 12 dB | 14.89 dB (ss_hot, 2.48 GHz) | 17.66 dB (2.44 GHz) | 18.77 dB (ss_cold, 2.40 GHz) | transistors, extracted core (`gain`) |
 | conversion gain, whole IP | from a supply ramp, sequencer idle, 2.44 GHz | at least 12 dB | 14.96 dB (ss_hot) | 17.54 dB | 18.07 dB (ff_cold) | transistors, extracted core (`function`) |
 | model against transistor gain | largest difference at 2.40, 2.44 and 2.48 GHz | at most 1.5 dB | 0.40 dB (ss_hot) | 0.10 dB | 0.10 dB (ff_hot) | model, parameters from the extracted core (`model`) |
-| SSB noise figure | 10 MHz IF, estimate | at most 14 dB | 13.24 dB (ss_hot) | 11.56 dB | 10.56 dB (ff_cold) | frozen-state .noise, extracted core (`noise`) |
-| SSB noise figure, model | 10 MHz IF | | 8.14 dB (ss_hot) | 7.39 dB | 6.89 dB (ss_cold) | model (`make records`) |
-| IIP3 | tones at 10 and 15 MHz IF | at least -12 dBm | -7.79 dBm (ss_hot) | -5.49 dBm | -5.48 dBm (ff_hot) | transistors, schematic core (`iip3_sch`) |
+| SSB noise figure | 10 MHz IF, estimate | at most 14 dB | 13.34 dB (ss_hot) | 11.72 dB | 10.84 dB (ff_cold) | frozen-state .noise, extracted core (`noise`) |
+| SSB noise figure, model | 10 MHz IF | | 8.20 dB (ss_hot) | 7.46 dB | 7.00 dB (ss_cold) | model (`make records`) |
+| IIP3 | tones at 10 and 15 MHz IF | at least -12 dBm | -7.11 dBm (ss_hot) | -5.26 dBm | -4.84 dBm (ff_hot) | transistors, schematic core (`iip3_sch`) |
 | IIP3 after extraction (stretch) | as above | at least -12 dBm | -6.72 dBm (ff_cold) | -5.16 dBm | -4.74 dBm (ff_hot) | transistors, extracted core (`iip3`) |
 | IF -3 dB bandwidth | 2 pF per pin | at least 40 MHz | 221 MHz (ss_cold) | 264 MHz | 336 MHz (ss_hot) | transistors, extracted core (`ifbw`) |
 | IF DC offset | LO running, 20 mismatch samples at tt | within 30 mV | -13.0 mV | | 8.8 mV (largest positive) | transistors, extracted core (`offset`) |
@@ -91,10 +91,8 @@ drawn mixer core simulated from its capacitance-only extraction with the other b
 | sequencer layout | routed on sky130hd | no violation | 0 | | | stock OpenROAD flow (`flow`) |
 | sequencer slack, setup or hold | 50 MHz, 5 % derate | at least 0 ns | 0.093 ns (fast) | | 0.161 ns (slow) | stock OpenROAD flow (`flow`) |
 
-The worst IIP3 comes with an IM3 slope of 2.76 dB/dB at ss_hot. Where a slope is off 3 by more than 0.5, the
-bench prints the lower of the two single-level figures, so the figure is never optimistic. At ss_cold and
-ff_cold our check of the 5 MHz IM3 with the time step halved reads 0.80 and 0.83 dB against 0.5 dB, which is
-listed as unmet in `signoff/pending`. The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are
+The worst IIP3 comes with an IM3 slope of 3.02 dB/dB at ss_hot. Where a slope is off 3 by more than 0.5, the
+bench prints the lower of the two single-level figures, so the figure is never optimistic. The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in a transient. The switch-current ratio that our design review asked for (at least 60 mV) is also
 unmet, at 36.8 to 57.6 mV, while the IIP3 rows hold.
 

@@ -239,13 +239,13 @@ not a whole number of its samples).
 With these changes the CI run of the README took 123 CPU-minutes (18 minutes on 8 cores), and an earlier
 run of the same benches 129.
 
-The model, the sequencer's benches and flow, and two more planted faults then came in. Three CI runs on one
+The model, the sequencer's benches and flow, and two more planted faults then came in. CI runs on one
 day read 148, 166 and 182 CPU-minutes while the work went down between the last two (the step check lost
-its second rerun and the inductor fault, which reran the whole-IP bench at every corner, gave way to the
+a second rerun, and the inductor fault, which reran the whole-IP bench at every corner, gave way to the
 bias fault, which a 1 s operating point catches). The benches that did not change took 1.4 to 1.6 times
-their time in the 123-minute run, so the machine's speed moved more than the work did. At that run's speed
-the last CI run is about 130 CPU-minutes. The measured 182 stays above the 150 budget and is listed in
-`signoff/pending`. The two IIP3 benches take about half of it.
+their time in the 123-minute run, so the machine's speed moved more than the work did. The README gives
+the figure of the last run, and an overrun of the 150 budget is listed in `signoff/pending`. The two IIP3
+benches take about half of it.
 
 ## Drawing the core
 
@@ -335,8 +335,8 @@ a1 comes from the same probe. With the 1 H feed the LO-rate bounce at `cs` diffe
 which cost try 4 its accuracy, so the probe now keeps the inductor in place.
 
 The static sweep still gives the crossing window, the slope of the gates and the folding of white noise
-for the model's noise figure. The model's NF (6.9 to 8.1 dB) sits well below the frozen-state estimate
-(10.6 to 13.2 dB), because the model leaves out the IF followers, the LO buffer and the switch-current loop,
+for the model's noise figure. The model's NF (7.0 to 8.2 dB) sits well below the frozen-state estimate
+(10.8 to 13.3 dB), because the model leaves out the IF followers, the LO buffer and the switch-current loop,
 and its white noise ahead of the switches follows eq. (12) with gamma = 1 rather than the kit's devices.
 The frozen-state estimate stays the figure for the specification's NF row.
 
@@ -344,38 +344,19 @@ A probe run at ss_cold first stopped the bench, because ngspice's first attempt 
 (dynamic gmin stepping) failed before true gmin stepping converged. The bench now treats a failed stepping
 method as a failure only where no later method completes.
 
-## ngspice threads and the IIP3 step check
+## A run-folder .spiceinit that replaced the sign-off's init
 
-The noise and schematic-core IIP3 command benches ran ngspice with its default of two OpenMP threads,
-while `signoff` runs every deck on one. They now write a `.spiceinit` with `num_threads=1` into their run
-folder, as the model bench does. On one thread the IIP3 bench at ff_cold read fundamentals 0.38 dB higher
-(45.82 against 43.84 mV at -37 dBm per tone) and a clip margin of 11.23 against 11.86 dB. A run with the
-largest step halved throughout (2.5 ps) agreed with the single-thread run within 0.01 dB, so the
-two-thread results were the ones off. The binding IIP3 row moved from -7.11 to -7.79 dBm at ss_hot, and
-the noise estimate from 13.34 to 13.24 dB there.
-
-On one thread the step check read 0.83 dB at ff_cold and 0.80 dB at ss_cold against its 0.5 dB. These
-runs were made at ff_cold with `signoff sim ... iip3_sch --corner ff_cold` on copies of the bench:
-
-| try | step check at ff_cold |
-|---|---|
-| `trtol=1` | 0.83 dB, unchanged, because every step is already at the 5 ps limit |
-| gear integration | 1.58 dB |
-| a 100 MHz RC measurement filter on the IF ahead of the print grid | 0.72 dB |
-| levels of -41 and -36 dBm (the upper one 10.2 dB below clipping) | 0.63 dB |
-| 2.5 ps throughout, checked at 1.25 ps | 0.14 dB, but the bench takes twice its CPU time |
-| the check rerun at both phases (below) | 0.80 dB |
-
-The check reruns only the 0 degree phase, so its IM3 bins also carry the second-order products that land
-there (f2 - f1 at 5 MHz, 2 f1 at 20 MHz), whose integration error the half difference of the two phases
-drops. Rerun at both phases and read as the level's own IM3 is read, the check gave 0.32 dB at ss_cold, but
-still 0.80 dB at ff_cold. There the 5 MHz product's magnitude moves only 0.01 dB while the complex bin
-moves 0.80 dB, because the integration error sits nearly in quadrature with an IM3 that is small there (its
-slope reads 4.4, the NMOS and PMOS terms partly cancelling). The reported IIP3 at ff_cold comes from the
-20 MHz side and moved 0.06 dB between 5 and 2.5 ps throughout. The second rerun costs about 11 CPU-minutes
-over the five corners, and halving the step throughout about 45, and the CI run with the second rerun took
-166 CPU-minutes against 150. The check therefore stays as a single-phase bound, and the row is listed as
-unmet at the two cold corners in `signoff/pending`.
+`signoff` hands its ngspice settings (one thread, `ngbehavior=hsa`, `numdgt=10` and a few more) to every
+ngspice it starts, command benches included, through `SPICE_USERINIT_DIR`. To pin the command benches to
+one thread, the model, noise and schematic-core IIP3 benches once wrote a `.spiceinit` into their run
+folders. ngspice reads that file in place of the one that `SPICE_USERINIT_DIR` names, so those benches lost
+`ngbehavior=hsa` and the other settings. Their figures moved: the model bench's own transient read 17.79 dB
+at tt against 17.66 dB from the `gain` deck, the IIP3 at ss_hot -7.79 against -7.11 dBm, the noise estimate
+there 13.24 against 13.34 dB, and the IIP3 step check 0.83 dB at ff_cold against 0.27 dB. It was found by
+running the `gain` deck by hand with and without the sign-off's init, which gave 17.79 and 17.66 dB at tt
+with one thread or two alike. The benches no longer write the file. The tries on the step check that were
+made in between (tighter `trtol`, gear integration, a measurement filter, other levels, a 2.5 ps step and a
+rerun at both phases) ran without the sign-off's init too, so they say nothing about the bench as CI runs it.
 
 ## Planted circuit fault that moves the model
 
