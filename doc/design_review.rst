@@ -3,7 +3,8 @@ Samrix design review
 
 The plan was reviewed before any circuit work, and a second review of the plan added three cases later.
 The first landing was reviewed on the schematic at the present five corners, and the switch-current loop
-that came out of it was reviewed before it was finished. Each finding below has its failing case, its
+that came out of it was reviewed before it was finished. The second landing, with the core drawn and
+extracted, was reviewed after its CI run was repeated in a fresh clone. Each finding below has its failing case, its
 severity, what was done about it and the bench, run or test that covers it. The figures of the first two
 tables come from the first cut; those of the last two from the ``signoff run`` that the README names, on
 the extracted core where the row asks for it. "Open" means the covering test is not built yet, or the
@@ -293,3 +294,70 @@ Review of the switch-current loop
      - low
      - The loop keeps 37 dB of DC gain there. The sink is fixed as in L8.
      - ``oppoint`` and ``isw`` at ss_hot.
+
+Review of the second landing
+----------------------------
+
+The figures of this table are the review's own, from short runs on the landed design at the corners
+named. None of these findings is fixed yet. Each open one stands in ``signoff/pending`` under the key in
+its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The core's high-current paths use single vias and a 0.4 um ``cs`` bus, 4 to 14 times over the
+       kit's current density at 90 C. With the path resistance put back by hand (8.7 ohm in Mn1's
+       source, 9.1 ohm in Mp1's) the ss_hot gain falls from 14.89 to 13.04 dB and the ff_cold step 3
+       drop from 1121.5 to 893 mV, so a nominal part fails its self-test.
+     - high
+     - Not fixed yet. Via arrays and straps sized from the worst-corner current at 85 C, each path at
+       most 0.5 ohm by hand, with Mn1's reference on a like source path.
+     - Open (``wiring_current``): a current-density table in the design notes, and ``gain`` at ss_hot
+       and ``oppoint`` at ff_cold with the calculated resistances added.
+   * - T2
+     - The step 3 drop is Mn1's mirrored current. At ff_cold over 20 samples its sigma is 66.8 mV, the
+       window margin spreads from -48.5 to 224 mV, and one of six self-test samples reads a failing
+       word. The own ``drop_sigma`` row covers only the step 1 drop at tt.
+     - high
+     - Not fixed yet. Larger references, or a step 3 level that does not hang on Mn1's mirror.
+     - Open (``step3_mismatch``): own rows at ff_cold over 20 samples on the window margin, the step 3
+       sigma and the self-test word.
+   * - T3
+     - The noise estimate is 13.34 dB at ss_hot and 13.59 dB at a crossing that CI does not run. The
+       crossing state reads the gate noise at 10 MHz only, while the window at twice the LO also folds
+       the larger gate noise near 2 f_LO and 4 f_LO, which gives 13.7 to 14.0 dB at ss_hot. The two
+       854 ohm gate bias resistors make 59 % of the crossing state's noise.
+     - high
+     - Not fixed yet. Quieter gate bias and a smaller crossing share, for at most 12.5 dB at every
+       corner, with the folded estimate printed beside it.
+     - Open (``noise_margin``): ``noise`` at every corner and an own row on the folded estimate.
+   * - T4
+     - Measured with a Tian probe in the whole mixer with the LO frozen, the LO swing loop has 43.8 to
+       49.6 degrees of phase margin and overshoots a 1 uA reference step by 16 to 23 %, while the
+       stand-alone ``lobuf`` bench reads 2.0 to 10.5 %. The switch-current loop has 87 to 89 degrees.
+     - medium
+     - Not fixed yet. Compensate the swing loop to at least 60 degrees, and judge both loops in the
+       mixer.
+     - Open (``loop_phase_margin``): a loop-gain bench at every corner with own rows of at least 60
+       degrees.
+   * - T5
+     - Supply power is 20.3 mW at ss_hot and 22.5 mW at ff_hot against 15.95 mW at tt, because Mn1's
+       current follows the constant-gm cell while the bleed absorbs the excess. The datasheet gives
+       power at tt only.
+     - low
+     - Not fixed yet. Power at every corner in the datasheet, and Mn1's current held nearer its tt value
+       where gain and window margin allow.
+     - Open (``power_corners``): ``gain`` prints power at every corner.
+   * - T6
+     - The switching pair's buses are not mirrored (``lon_g`` has 2.77 fF to ``cs`` against 0.65 fF
+       from ``lop_g``). Set to their means, the couplings move the offset by about 0.2 mV.
+     - low
+     - None needed against the 30 mV limit. Later drawings mirror the buses.
+     - The review's ``offset`` run at tt. The CI run's ``offset`` row reads -13.0 to 8.8 mV.
