@@ -4,11 +4,11 @@ Samrix design review
 The plan was reviewed before any circuit work, and a second review of the plan added three cases later.
 The first landing was reviewed on the schematic at the present five corners, and the switch-current loop
 that came out of it was reviewed before it was finished. The second landing, with the core drawn and
-extracted, was reviewed after its CI run was repeated in a fresh clone. Each finding below has its failing case, its
-severity, what was done about it and the bench, run or test that covers it. The figures of the first two
-tables come from the first cut; those of the last two from the ``signoff run`` that the README names, on
-the extracted core where the row asks for it. "Open" means the covering test is not built yet, or the
-figure is unmet, and the item stands in ``signoff/pending``.
+extracted, was reviewed after its CI run was repeated in a fresh clone. Each finding below has its failing
+case, its severity, what was done about it and the bench, run or test that covers it. The figures of the
+first two tables come from the first cut; those of the last two from the ``signoff run`` that the README
+names, on the extracted core where the row asks for it. "Open" means the covering test is not built yet,
+or the figure is unmet, and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -240,7 +240,9 @@ Review of the first landing
        took 272 CPU-minutes at five corners with the extraction, so the self-test and restart decks now
        run with the LO muted (the held buffer makes the word independent of it), with one LO-running run
        at ff_cold, and the function and noise benches take coarser steps where a check showed the
-       figure holds (design notes, CI CPU time).
+       figure holds (design notes, CI CPU time). Open: the README's CI run, alone on the machine, took
+       174 CPU-minutes, of which the two IIP3 benches take 91; the overrun is listed in
+       ``signoff/pending``.
      - ``selftest_lo`` (row ``selftest_lo_running``); CPU table in the README from the CI run.
 
 Review of the switch-current loop

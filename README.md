@@ -31,7 +31,7 @@ core is drawn in Magic and simulated from its extraction.
 ## Results
 
 The figures below come from one CI run on this machine (8 cores): `.ci/run` in a fresh clone with an empty
-HOME at commit 207f793, which ran pytest (173 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF
+HOME at commit 8f2481a, which ran pytest (173 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF
 PASS) and on `signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted faults. The commits after
 that run change only the documents and the list of open items. The mixer core is simulated from its capacitance-only extraction in
 every row except the binding IIP3 row, which keeps the schematic core, and the other blocks are schematics
@@ -119,31 +119,33 @@ passives, now decides in 3.26 ns there with larger hold capacitors. One miss sta
 
 ### CPU time
 
-The CI run took 1788 s of wall time (30 minutes) and 10 702 s of user time (178 CPU-minutes) with up to 8
-simulations side by side. That is above the budget of 150 CPU-minutes, and the overrun is listed in
-`signoff/pending`. For its first 20 minutes `make records` ran beside it on the same 8 cores. The CI run
-before it, on the same benches except for the ngspice init of the command benches (design notes), took
-182 CPU-minutes alone. The benches that did not change took 1.4 to 1.6 times their time in the earlier run
-of 123 CPU-minutes (`iip3` 597 against 476 s a run, `function` 365 against 227 s), so the machine ran slower
-that day. On a 2-core machine at the measured speed the run is about 90 minutes, within CI's 120. The table
-sums the wall time of each single-threaded run (folder creation to its last file) in that CI run.
+The CI run took 1555 s of wall time (26 minutes) and 10 284 s of user and 132 s of system time (174
+CPU-minutes) with up to 8 simulations side by side, alone on this machine (8 cores). That is above the
+budget of 150 CPU-minutes, and the overrun is listed in `signoff/pending`. The benches that did not change
+since the run of 123 CPU-minutes in the design notes took 1.3 to 1.4 times their time there (`iip3` 616
+against 476 s a run, `function` 321 against 227 s), so part of the overrun is this machine's speed and
+part is the model, the sequencer's benches and flow, and the planted faults that came in after that run.
+The two IIP3 benches take 91 of the 174 minutes; the design notes (CI CPU time) say why their length
+stays. On a 2-core machine at this speed the run is about 90 minutes, within CI's 120. The table sums the
+wall time of each run (folder creation to its last file) in that CI run; each is one ngspice thread
+except where named.
 
 | bench | runs | minutes | seconds per run |
 |---|---|---|---|
-| `iip3` (extracted core) | 5 | 49.8 | 597 |
-| `iip3_sch` (schematic core, with the step check) | 5 | 44.6 | 536 |
-| `function` | 5 | 30.5 | 365 |
-| `gain` | 16 | 30.2 | 113 |
-| `model` (two ngspice runs at a time) | 5 | 12.9 | 154 |
-| `offset` | 20 | 9.2 | 27 |
-| `noise` | 5 | 6.9 | 83 |
-| `selftest` (LO muted) | 25 (5 corners, 20 samples) | 6.4 | 15 |
-| `selftest_lo` (LO running) | 1 | 3.5 | 209 |
-| `conv` | 1 | 2.5 | 151 |
-| `restart` (LO muted) | 5 | 2.1 | 25 |
-| `selftest` under the planted `force_n` fault | 5 | 2.0 | |
-| `flow` (OpenROAD, two threads) | 1 | 2.0 | |
-| `lobuf`, `oppoint`, `comp`, `isw`, `ifbw`, `startup`, the other two faults | 62 | 2.5 | |
+| `iip3` (extracted core) | 5 | 51.3 | 616 |
+| `iip3_sch` (schematic core, with the step check) | 5 | 39.6 | 476 |
+| `function` | 5 | 26.7 | 321 |
+| `gain` | 16 | 11.3 | 42 |
+| `model` (two ngspice runs at a time) | 5 | 11.3 | 136 |
+| `offset` | 20 | 7.2 | 22 |
+| `selftest` (LO muted) | 25 (5 corners, 20 samples) | 6.8 | 16 |
+| `noise` | 5 | 5.0 | 60 |
+| `selftest_lo` (LO running) | 1 | 3.8 | 228 |
+| `flow` (OpenROAD, two threads) | 1 | 2.3 | 139 |
+| `conv` | 1 | 2.3 | 137 |
+| `restart` (LO muted) | 5 | 2.2 | 27 |
+| `selftest` under the planted `force_n` fault | 5 | 1.3 | 15 |
+| `lobuf`, `oppoint`, `comp`, `isw`, `ifbw`, `startup`, the other two faults | 56 | 3.4 | |
 | `logic`, `reset`, `signoff/core.toml` and pytest | | under 1 | |
 
 ## Using it

@@ -66,7 +66,7 @@ corner moves the load drop, so each slow and fast MOS corner takes the poly corn
 ## Electrical characteristics
 
 Every figure below is from the CI run that the README names (`signoff run signoff/samrix.toml`, commit
-207f793), over the five corners and, where the row asks, 20 mismatch samples at tt, except the model's noise
+8f2481a), over the five corners and, where the row asks, 20 mismatch samples at tt, except the model's noise
 figure, which comes from `make records` on the same sources. "Extracted core" means the
 drawn mixer core simulated from its capacitance-only extraction with the other blocks as schematics.
 
