@@ -260,8 +260,8 @@ rose from 0.754 to 0.769 V and the switch current fell from 2.45 to 2.32 mA with
 40 ns, and from 10 ns on the two runs stayed within 0.2 mV and 0.004 mA of each other in every 10 ns
 block. The bleed gate `vbp` still crept by 0.7 mV over the window. The move is the switch-current loop
 answering the period-averaged switch current of the running LO, which no static starting state holds, at
-the loop's own bandwidth (crossover 2.5 to 4.5 MHz). A window opened earlier sees that settling as gain
-modulation beside the IM3 bins (above), so the 130 ns stay.
+the loop's own speed. A window opened earlier sees that settling as gain modulation beside the IM3 bins
+(above), so the 130 ns stay.
 
 The attempts on CI time are therefore: the one-run self-test deck, KLU and the coarser gain step (272
 CPU-minutes); the LO-muted self-test and restart decks and the coarser function and noise steps (123); a
