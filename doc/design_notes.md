@@ -253,23 +253,24 @@ with its simulated length over its largest step (the extracted-core deck at tt t
 10 ps, against 154 s a run at 5 ps in that CI run), so only a shorter run or a coarser step saves, and the
 coarser step was tried above and dropped.
 
-Of the 330 ns, 130 ns are settling before the 200 ns window. Two runs of the extracted-core IIP3 deck at
-tt and a 10 ps step, one with the LO pulses of the bench and one with both LO inputs starting from their
+Of the 330 ns, 130 ns are settling before the 200 ns window. Two runs of the extracted-core IIP3 deck at tt
+and a 10 ps step, one with the LO pulses of the bench and one with both LO inputs starting from their
 mid-level (VDD - 0.45 V) on a trapezoid with the same edges, followed the same path: the load common mode
-rose from 0.754 to 0.769 V and the switch current fell from 2.45 to 2.32 mA with a time constant of about
-40 ns, and from 10 ns on the two runs stayed within 0.2 mV and 0.004 mA of each other in every 10 ns
-block. The bleed gate `vbp` still crept by 0.7 mV over the window. The move is the switch-current loop
-answering the period-averaged switch current of the running LO, which no static starting state holds, at
-the loop's own speed. A window opened earlier sees that settling as gain modulation beside the IM3 bins
-(above), so the 130 ns stay.
+rose from 0.754 to 0.769 V and the switch current fell from 2.45 to 2.32 mA with a time constant of about 40
+ns, and from 10 ns on the two runs stayed within 0.2 mV and 0.004 mA of each other in every 10 ns block. The
+bleed gate `vbp` still crept by 0.7 mV over the window, and Mp1's gate followed `vbp` with a lag. Read from
+these runs, the move is the switch-current loop answering the period-averaged switch current of the running
+LO, which no static starting state holds, at the loop's own speed. A window opened earlier sees that
+settling as gain modulation beside the IM3 bins (above), so the 130 ns stay.
 
 The attempts on CI time are therefore: the one-run self-test deck, KLU and the coarser gain step (272
-CPU-minutes); the LO-muted self-test and restart decks and the coarser function and noise steps (123); a
-10 ps and a 7 ps step for the extracted-core IIP3 (dropped, above); and the balanced LO start (no shorter
+CPU-minutes); the LO-muted self-test and restart decks and the coarser function and noise steps (123); a 10
+ps and a 7 ps step for the extracted-core IIP3 (dropped, above); and the balanced LO start (no shorter
 settling). The overrun stays listed in `signoff/pending`. What could still save is in the circuit: the
-extracted core has Mn1 and Mp1 as 100 single-finger devices, and an extracted IIP3 run takes 154 s
-against about 80 s for a run on the schematic core, where each is one instance, but wider fingers raise the
-gate resistance at the RF input; and a faster switch-current loop would shorten the settling.
+extracted core has Mn1 and Mp1 as 100 single-finger devices, and an extracted IIP3 run takes 154 s against
+about 80 s for a run on the schematic core (476 s for four runs and the half-step rerun, which costs about
+two), where each is one instance, but wider fingers raise the gate resistance at the RF input; and a faster
+switch-current loop would shorten the settling.
 
 ## Drawing the core
 
