@@ -5,7 +5,7 @@
 * ports, so the bench can hang extra load on them.
 
 .subckt conv_ref_top rf lop lon ifp_i ifn_i ifp ifn force_p force_n vdd vss
-Xbias vbn vbcml vbsf vdd vss samrix_bias
+Xbias vbn vbcml vbsf vss vdd vss samrix_bias
 Xlo lop lon lop_g lon_g force_p force_n vbcml vdd vss samrix_lobuf
 
 * Mn1 and its input network as in samrix_gm

@@ -6,13 +6,13 @@ Vslow vdd_slow 0 PWL(0 0 100u {vdd})
 Vfast vdd_fast 0 PWL(0 0 1u {vdd})
 
 * slow ramp
-Xslow vbn_s vbcml_s vbsf_s vdd_slow 0 samrix_bias
+Xslow vbn_s vbcml_s vbsf_s 0 vdd_slow 0 samrix_bias
 Cvbn_s vbn_s 0 20f $ wire estimate
 Cvbcml_s vbcml_s 0 30f $ wire estimate
 Cvbsf_s vbsf_s 0 30f $ wire estimate
 
 * fast ramp
-Xfast vbn_f vbcml_f vbsf_f vdd_fast 0 samrix_bias
+Xfast vbn_f vbcml_f vbsf_f 0 vdd_fast 0 samrix_bias
 Cvbn_f vbn_f 0 20f $ wire estimate
 Cvbcml_f vbcml_f 0 30f $ wire estimate
 Cvbsf_f vbsf_f 0 30f $ wire estimate

@@ -3,7 +3,7 @@
 
 .subckt samrix rf lop lon ifp ifn vwin_hi vwin_lo force_p force_n bleed_off sel_node sel_win
 + comp_clk comp_out vdd vss
-Xbias vbn vbcml vbsf vdd vss samrix_bias
+Xbias vbn vbcml vbsf bleed_off vdd vss samrix_bias
 Xisw ifp_i ifn_i vbp vbcml bleed_off vdd vss samrix_isw
 Xlo lop lon lop_g lon_g force_p force_n vbcml vdd vss samrix_lobuf
 Xcore rf gmd cs lop_g lon_g ifp_i ifn_i vbn vbp bleed_off vdd vss samrix_core
