@@ -13,7 +13,6 @@ set sw_W 40
 set sw_nf 8
 set rl_type sky130_fd_pr__res_high_po_5p73
 set rl_l 1.86
-set rl_seg 2
 set rbn_l 23
 set rbp_l 5.5
 set cin_w 22.5
@@ -71,6 +70,35 @@ proc via3 {x y} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Via array: both metals over the whole area, the cut layer inset by its
+# enclosure. Magic fills the cut area with as many cuts as fit on its grid.
+proc cuts {cut x1 y1 x2 y2} {
+    lassign [dict get {via1 {m1 m2 0.04} via2 {m2 m3 0.05} via3 {m3 m4 0.06}} $cut] lower upper inset
+    rect $lower $x1 $y1 $x2 $y2
+    rect $upper $x1 $y1 $x2 $y2
+    rect $cut [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+        [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+}
+
+# one via array on each layer change, from m1 up to the given metal
+proc stack {top x1 y1 x2 y2} {
+    foreach cut {via1 via2 via3} metal {m2 m3 m4} {
+        cuts $cut $x1 $y1 $x2 $y2
+        if {$metal eq $top} { break }
+    }
+}
+
+# Switch finger tap: mcon and via1 columns from the stripe's li to a metal2
+# post, and a via2 column into the bus above, kept inside the bus (b1, b2)
+proc tap {x y1 y2 b1 b2} {
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+    rect m2 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.03}] [expr {$x + 0.13}] [expr {$y2 - 0.03}]
+    rect via2 [expr {$x - 0.14}] [expr {max($y1 + 0.05, $b1 + 0.03)}] \
+        [expr {$x + 0.14}] [expr {min($y2 - 0.05, $b2 - 0.03)}]
 }
 
 proc port {name layer x y} {
@@ -173,38 +201,47 @@ set sw_pitch 0
 foreach u $units {
     set x [expr {$sw_x0 + $k * $sw_pitch}]
     if {$u eq "b"} { set contacts {topc 0 botc 1} } else { set contacts {topc 1 botc 0} }
-    # metal1 only where the bus vias land, so cs does not run beside the drains
+    # no stripe metal1 from the generator: the taps below draw it only under
+    # their own bus, so cs does not run beside the drains
     set half [put xsw$k sky130_fd_pr__nfet_01v8_lvt $x $y_sw "" w $sw_w l 0.15 nf 1 {*}$contacts \
-        viadrn +30 viasrc -60]
+        viadrn 0 viasrc 0]
     if {$k == 0} {
         set sw_pitch [expr {2 * ([lindex $half 0] - $ring_inset)}]
     }
     lappend sw_xs $x
+    if {$u ne "d"} { set sw_active $x }
     incr k
 }
 set sw_last [lindex $sw_xs end]
 set sw_right [expr {$sw_last + $sw_pitch / 2.0}]
 
+# buses mirrored about cs: ifn_i and lop_g above, ifp_i and lon_g below
 set y_gate [expr {$sw_w / 2.0 + 0.12}]
-set bus_offset [expr {0.32 * $sw_w}]
-set y_cs [expr {$y_sw - $bus_offset}]
-set y_ifp $y_sw
-set y_ifn [expr {$y_sw + $bus_offset}]
 set y_lop [expr {$y_sw + $y_gate}]
 set y_lon [expr {$y_sw - $y_gate}]
+set y_lop_bus [expr {$y_sw + 2.75}]
+set y_lon_bus [expr {$y_sw - 2.75}]
 set y_ring_b [expr {$y_sw - $sw_w / 2.0 - 0.63}]
 set sw_left [expr {[lindex $sw_xs 0] - $sw_pitch / 2.0}]
+set band(cs) [list [expr {$y_sw - 0.8}] [expr {$y_sw + 0.8}]]
+set band(ifn) [list [expr {$y_sw + 1.5}] [expr {$y_sw + 2.4}]]
+set band(ifp) [list [expr {$y_sw - 2.4}] [expr {$y_sw - 1.5}]]
+
+# tap spans on the stripes, then the bus each one lands in
+set post(cs) [list [expr {$y_sw - 0.55}] [expr {$y_sw + 0.55}] {*}$band(cs)]
+set post(ifn) [list [expr {$y_sw + 0.7}] [expr {$y_sw + 2.35}] {*}$band(ifn)]
+set post(ifp) [list [expr {$y_sw - 2.35}] [expr {$y_sw - 0.7}] {*}$band(ifp)]
 
 foreach u $units x $sw_xs {
     switch $u {
         a {
-            via1 [expr {$x - 0.22}] $y_cs
-            via1 [expr {$x + 0.22}] $y_ifp
+            tap [expr {$x - 0.22}] {*}$post(cs)
+            tap [expr {$x + 0.22}] {*}$post(ifp)
             via1 $x $y_lop x
         }
         b {
-            via1 [expr {$x - 0.22}] $y_cs
-            via1 [expr {$x + 0.22}] $y_ifn
+            tap [expr {$x - 0.22}] {*}$post(cs)
+            tap [expr {$x + 0.22}] {*}$post(ifn)
             via1 $x $y_lon x
         }
         d {
@@ -220,22 +257,35 @@ foreach u $units x $sw_xs {
     }
 }
 
-# buses
+# The loads feed the IF buses beyond the last finger (ifn_i in metal4, ifp_i
+# in metal3), so the metal4 strap on cs stays over cs and off the IF buses.
+set x_cs_end [expr {$sw_active - 0.22 + 0.5}]
+set x_fn0 [expr {$x_cs_end + 0.95}]
+set x_fn1 [expr {$x_fn0 + 1.8}]
+set x_fp0 [expr {$x_fn1 + 0.4}]
+set x_fp1 [expr {$x_fp0 + 1.6}]
+set x_strap0 [expr {$cc_strip + 0.26 + 0.45}]
+
 set bus_l [expr {$x_gap - 2.0}]
-hbar m2 $bus_l $sw_last $y_cs 0.4
-hbar m2 [expr {$ifp_x - 0.25}] $sw_last $y_ifp 0.4
-hbar m2 [expr {$ifn_x - 0.25}] $sw_last $y_ifn 0.4
-hbar m2 $bus_l $sw_last $y_lop 0.4
-hbar m2 $bus_l $sw_last $y_lon 0.4
-vbar m3 $ifn_x [expr {$cln_y - 1.0}] [expr {$y_ifn + 0.2}] 0.5
-vbar m3 $ifp_x [expr {$clp_y - 1.0}] [expr {$y_ifp + 0.2}] 0.5
-via2 $ifn_x $y_ifn
-via2 $ifp_x $y_ifp
-port cs m2 [expr {$bus_l + 0.2}] $y_cs
-port lop_g m2 [expr {$bus_l + 0.2}] $y_lop
-port lon_g m2 [expr {$bus_l + 0.2}] $y_lon
-port ifp_i m3 $ifp_x [expr {$y_ifp - 2.0}]
-port ifn_i m3 $ifn_x [expr {$y_ifn - 2.0}]
+hbar m2 $bus_l $sw_last $y_lop_bus 0.4
+hbar m2 $bus_l $sw_last $y_lon_bus 0.4
+lassign $band(cs) cs0 cs1
+lassign $band(ifn) ifn0 ifn1
+lassign $band(ifp) ifp0 ifp1
+set x_cs0 [expr {$ifn_x + 0.6}]
+rect m3 $x_cs0 $cs0 $x_cs_end $cs1
+rect m3 [expr {$ifn_x - 0.25}] $ifn0 $x_fn1 $ifn1
+rect m3 [expr {$ifp_x - 0.25}] $ifp0 $x_fp1 $ifp1
+vbar m3 $ifn_x [expr {$cln_y - 1.0}] $ifn1 0.5
+vbar m3 $ifp_x [expr {$clp_y - 1.0}] $ifp1 0.5
+rect m4 $x_strap0 $cs0 [expr {$x_fn0 - 0.45}] $cs1
+cuts via3 $x_cs0 $cs0 $x_cs_end $cs1
+cuts via3 $x_fn0 [expr {$y_sw + 0.6}] $x_fn1 [expr {$ifn1 + 0.2}]
+port cs m4 [expr {$x_strap0 + 0.4}] $y_sw
+port lop_g m2 [expr {$bus_l + 0.2}] $y_lop_bus
+port lon_g m2 [expr {$bus_l + 0.2}] $y_lon_bus
+port ifp_i m3 $ifp_x [expr {$y_sw - 3.5}]
+port ifn_i m3 $ifn_x [expr {$y_sw - 6.0}]
 
 # ring to vss: metal1 over the lower ring side, down to the load capacitors' strip
 rect mcon $sw_left [expr {$y_ring_b - 0.085}] $sw_right [expr {$y_ring_b + 0.085}]
@@ -248,18 +298,11 @@ via3 $cl_strip $y_swvss
 rect m3 [expr {$cl_strip - 0.25}] [expr {$y_swvss - 0.3}] [expr {$cl_strip + 0.25}] [expr {$y_swvss + 0.3}]
 vbar m4 $cl_strip [expr {$cln_y - $cl_hy}] [expr {$y_swvss + 0.2}] 0.48
 
-# --- loads between dummies: p n with one segment each, p n n p with two ---
+# --- loads: P N N P between dummies, two series segments each ---
 
 # top and bottom net of each resistor in the row
-if {$rl_seg == 1} {
-    set load_order {d p n d}
-    set load_ends {{} {vdd ifp} {vdd ifn} {}}
-} elseif {$rl_seg == 2} {
-    set load_order {d p n n p d}
-    set load_ends {{} {vdd mid_p} {vdd mid_n} {ifn mid_n} {ifp mid_p} {}}
-} else {
-    error "rl_seg must be 1 or 2"
-}
+set load_order {d p n n p d}
+set load_ends {{} {vdd mid_p} {vdd mid_n} {ifn mid_n} {ifp mid_p} {}}
 
 set y_load [expr {$y_sw + $sw_w / 2.0 + 0.9 + 1.2 + $rl_l / 2.0 + 2.73}]
 set load_mid [expr {($sw_x0 + $sw_last) / 2.0}]
@@ -278,10 +321,8 @@ set load_ring [expr {$rl_l / 2.0 + 2.645}]
 set load_top [expr {$y_load + $load_ring + 0.085}]
 set yt [expr {$y_load + $load_pad}]
 set yb [expr {$y_load - $load_pad}]
-set ybus(ifp) $y_ifp
-set ybus(ifn) $y_ifn
-set ymid(mid_p) [expr {$yb + 0.45}]
-set ymid(mid_n) [expr {$yb - 0.45}]
+# half width of an end contact's metal1, read off the generated cell
+set head 2.845
 
 foreach r $load_order ends $load_ends x $load_xs {
     if {$r eq "d"} {
@@ -295,27 +336,30 @@ foreach r $load_order ends $load_ends x $load_xs {
         continue
     }
     lassign $ends top bottom
-    via1 $x $yt
-    via2 $x $yt
-    if {$top eq "vdd"} {
-        lappend load_vdd $x $yt
-    } else {
-        vbar m3 $x $ybus($top) $yt 0.5
-        via2 $x $ybus($top)
-    }
-    if {[info exists ybus($bottom)]} {
-        via1 $x $yb
-        via2 $x $yb
-        vbar m3 $x $ybus($bottom) $yb 0.5
-        via2 $x $ybus($bottom)
-    } else {
-        via1 $x $ymid($bottom)
-        lappend mid($bottom) $x
-    }
+    set x1 [expr {$x - $head}]
+    set x2 [expr {$x + $head}]
+    stack [dict get {vdd m4 ifn m4 ifp m3} $top] $x1 [expr {$yt - 1.0}] $x2 [expr {$yt + 1.0}]
+    stack [dict get {mid_n m2 mid_p m3} $bottom] $x1 [expr {$yb - 1.0}] $x2 [expr {$yb + 1.0}]
+    lappend end_x($top) $x
+    lappend end_x($bottom) $x
 }
-foreach net [array names mid] {
-    hbar m2 [tcl::mathfunc::min {*}$mid($net)] [tcl::mathfunc::max {*}$mid($net)] $ymid($net) 0.32
+
+# series joints: mid_n in metal2, mid_p in metal3 over it
+foreach net {mid_n mid_p} layer {m2 m3} {
+    rect $layer [expr {[tcl::mathfunc::min {*}$end_x($net)] - $head}] [expr {$yb - 1.0}] \
+        [expr {[tcl::mathfunc::max {*}$end_x($net)] + $head}] [expr {$yb + 1.0}]
 }
+
+# ifp_i: metal3 to the right, down beyond the pair onto its bus
+rect m3 [expr {$end_x(ifp) - $head}] [expr {$yt - 1.0}] $x_fp1 [expr {$yt + 1.0}]
+rect m3 $x_fp0 $ifp0 $x_fp1 [expr {$yt + 1.0}]
+
+# ifn_i: metal4 over the loads' ring, down onto its bus
+set y_fn0 [expr {$load_top + 0.3}]
+set y_fn1 [expr {$load_top + 1.9}]
+rect m4 [expr {$end_x(ifn) - $head}] [expr {$yt - 1.0}] [expr {$end_x(ifn) + $head}] $y_fn1
+rect m4 [expr {$end_x(ifn) - $head}] $y_fn0 $x_fn1 $y_fn1
+rect m4 $x_fn0 $ifn0 $x_fn1 $y_fn1
 
 # --- Mn1 and Mp1, each a stack of rows sharing their guard ring sides ---
 
@@ -355,15 +399,16 @@ set mn1_x [expr {$x_loop_n + 0.5 + $half_n}]
 set x_gmd [expr {$mn1_x + $half_n + 2.5}]
 set mp1_x [expr {$x_gmd + 2.5 + $half_p}]
 set x_loop_p [expr {$mp1_x + $half_p + 0.5}]
-set x_vss [expr {$x_gn - 1.5}]
-set x_vdd [expr {$x_loop_p + 2.0}]
+set x_bar0 [expr {$mn1_x + $fingers_n / 2.0 * $pitch_n + 0.65}]
+set x_bar1 [expr {$mp1_x - $fingers_p / 2.0 * $pitch_p - 0.65}]
 
 # One row: stripes alternate source (even) and drain (odd), with a via1
 # column on each into the source bus (lower half) or the drain bus (upper
-# half). The generator calls the even stripes drains; its metal1 is kept to
-# the half that carries the via, so source and drain metal1 do not run side
-# by side. The outer sources join the ring in li, because the ring is the
-# body and sits at the source net.
+# half), and a metal3 strap on a via2 array over the source bus. The drain
+# bus stays in metal2 and the generator's metal1 is kept to the half that
+# carries the via, so little metal at gmd runs beside or under the supplies.
+# The generator calls the even stripes drains. The outer sources join the
+# ring in li, because the ring is the body and sits at the source net.
 proc row {name gen cx cy w l nf pitch h g0} {
     put $name $gen $cx $cy "" w $w l $l nf $nf viadrn +45 viasrc -45
     set ys1 [expr {$cy - $w / 2.0 + 0.25}]
@@ -378,7 +423,7 @@ proc row {name gen cx cy w l nf pitch h g0} {
     }
     set xa [expr {$cx - $nf / 2.0 * $pitch - 0.2}]
     set xb [expr {$cx + $nf / 2.0 * $pitch + 0.2}]
-    hbar m2 $xa $xb [expr {($ys1 + $ys2) / 2.0}] [expr {$ys2 - $ys1 + 0.1}]
+    cuts via2 $xa [expr {$ys1 - 0.05}] $xb [expr {$ys2 + 0.05}]
     hbar m2 $xa $xb [expr {($yd1 + $yd2) / 2.0}] [expr {$yd2 - $yd1 + 0.1}]
     foreach s {-1 1} {
         rect li [expr {$cx + $s * $nf / 2.0 * $pitch}] [expr {$cy - 0.5}] \
@@ -389,39 +434,36 @@ proc row {name gen cx cy w l nf pitch h g0} {
     set gx2 [expr {$cx + $nf / 2.0 * $pitch - $pitch / 2.0 + $l / 2.0 - 0.02}]
     set gt [expr {$cy + $w / 2.0 + $g0 + 0.115}]
     set gb [expr {$cy - $w / 2.0 - $g0 - 0.115}]
-    list [expr {($ys1 + $ys2) / 2.0}] [expr {($yd1 + $yd2) / 2.0}] $gx1 $gx2 $gt $gb $xa $xb
+    list [expr {($ys1 + $ys2) / 2.0}] [expr {($yd1 + $yd2) / 2.0}] [expr {($ys2 - $ys1) / 2.0 + 0.05}] \
+        $gx1 $gx2 $gt $gb $xa $xb
 }
 
-# Mn1: sources to vss on the left, drains to gmd on the right, gate loop on the left
+# Mn1: sources up to the vss plane, drains to gmd on the right, gate loop on the left
 for {set r 0} {$r < $mn1_rows} {incr r} {
     set y [expr {$y_dev + $r * $row_n}]
     lassign [row xmn1_$r sky130_fd_pr__nfet_01v8 $mn1_x $y $w_n $mn1_l $fingers_n $pitch_n $half_n 0.16] \
-        ys yd gx1 gx2 gt gb xa xb
+        ys yd hs gx1 gx2 gt gb xa xb
     hbar m1 [expr {$x_loop_n - 0.15}] $gx2 $gt 0.23
     hbar m1 [expr {$x_loop_n - 0.15}] $gx2 $gb 0.23
-    hbar m2 [expr {$x_vss - 0.2}] $xa $ys 0.4
-    via2 $x_vss $ys
-    hbar m2 $xb [expr {$x_gmd - 0.4}] $yd 0.4
-    via2 [expr {$x_gmd - 0.6}] $yd
+    cuts via3 $xa [expr {$ys - $hs}] $xb [expr {$ys + $hs}]
+    rect m2 $xb [expr {$yd - $hs}] $x_bar0 [expr {$yd + $hs}]
     lappend mn1_yd $yd
-    if {$r == 0} { set mn1_gb $gb; set mn1_ys $ys }
+    if {$r == 0} { set mn1_gb $gb; set mn1_y0 [expr {$ys - $hs}] }
     set mn1_gt $gt
 }
 vbar m1 $x_loop_n $mn1_gb $mn1_gt 0.3
 
-# Mp1: drains to gmd on the left, sources to vdd on the right, gate loop on the right
+# Mp1: drains to gmd on the left, sources up to the vdd plane, gate loop on the right
 for {set r 0} {$r < $mp1_rows} {incr r} {
     set y [expr {$y_dev + $r * $row_p}]
     lassign [row xmp1_$r sky130_fd_pr__pfet_01v8 $mp1_x $y $w_p $mp1_l $fingers_p $pitch_p $half_p 0.205] \
-        ys yd gx1 gx2 gt gb xa xb
+        ys yd hs gx1 gx2 gt gb xa xb
     hbar m1 $gx1 [expr {$x_loop_p + 0.15}] $gt 0.23
     hbar m1 $gx1 [expr {$x_loop_p + 0.15}] $gb 0.23
-    hbar m2 [expr {$x_gmd + 0.4}] $xa $yd 0.4
-    via2 [expr {$x_gmd + 0.6}] $yd
-    hbar m2 $xb [expr {$x_vdd + 0.2}] $ys 0.4
-    via2 $x_vdd $ys
+    cuts via3 $xa [expr {$ys - $hs}] $xb [expr {$ys + $hs}]
+    rect m2 $x_bar1 [expr {$yd - $hs}] $xa [expr {$yd + $hs}]
     lappend mp1_yd $yd
-    if {$r == 0} { set mp1_gb $gb; set mp1_ys $ys }
+    if {$r == 0} { set mp1_gb $gb; set mp1_y0 [expr {$ys - $hs}] }
     set mp1_gt $gt
 }
 vbar m1 $x_loop_p $mp1_gb $mp1_gt 0.3
@@ -436,12 +478,14 @@ via2 $x_gn $mn1_gb
 hbar m2 $x_gn $x_loop_n $mn1_gb 0.4
 via1 $x_loop_n $mn1_gb
 
-# gmd junction between the two stacks: Mn1's drains land on its left half,
-# Mp1's on its right half, so their metal2 never meets when the rows differ
+# gmd junction between the two stacks: every drain bus lands on it through
+# a via2 array
 set y_drains [concat $mn1_yd $mp1_yd]
-set y_gmd0 [tcl::mathfunc::min {*}$y_drains]
-set y_gmd1 [tcl::mathfunc::max {*}$y_drains]
-vbar m3 $x_gmd [expr {$y_gmd0 - 0.2}] [expr {$y_gmd1 + 0.2}] 1.7
+set y_gmd0 [expr {[tcl::mathfunc::min {*}$y_drains] - $hs}]
+set y_gmd1 [expr {[tcl::mathfunc::max {*}$y_drains] + $hs}]
+rect m3 $x_bar0 $y_gmd0 $x_bar1 $y_gmd1
+foreach y $y_drains { cuts via2 $x_bar0 [expr {$y - $hs}] $x_bar1 [expr {$y + $hs}] }
+port gmd m3 $x_gmd [expr {([lindex $mn1_yd 0] + [lindex $mn1_yd end]) / 2.0}]
 
 # gp from Cc's bottom-plate strip to Mp1's gate
 set y_gp [expr {$cc_top + 2.0}]
@@ -504,49 +548,63 @@ via1 $logic_xl $above(bleed_on)
 port bleed_off m2 [expr {$logic_xl + 0.3}] $above(bleed_off)
 port vbp m2 [expr {$logic_xl + 0.3}] $below(vbp)
 
-# --- Cpad over Mn1, gmd up to its top plate ---
+# --- Cpad left of Mn1, its top plate to gmd in metal2 over Mn1 ---
 
 set cpad_hx [expr {$cpad_w / 2.0 + 0.93}]
 set cpad_hy [expr {$cpad_l / 2.0 + 0.2}]
-set cpad_x [expr {$x_vss + 1.25 + $cpad_hx}]
-set cpad_y [expr {$mn1_top + 1.5 + $cpad_hy}]
+set cpad_x [expr {1.5 + $cpad_hx}]
+set cpad_y [expr {$mn1_top + 0.5}]
 put xcpad sky130_fd_pr__cap_mim_m3_1 $cpad_x $cpad_y sideways w $cpad_w l $cpad_l
 set cpad_strip [expr {$cpad_x - $cpad_w / 2.0 - 0.67}]
-hbar m4 [expr {$cpad_x}] [expr {$x_gmd + 0.25}] $cpad_y 2.0
-vbar m3 $x_gmd $y_gmd1 [expr {$cpad_y + 0.6}] 0.5
-foreach dy {-0.6 0 0.6} { via3 $x_gmd [expr {$cpad_y + $dy}] }
-port gmd m3 $x_gmd [expr {$cpad_y - 2.0}]
+# The via down to metal3 sits 1.5 um right of the capm edge, because metal3
+# must keep 1.34 um from it.
+set x_cpad_via [expr {$cpad_x + $cpad_w / 2.0 + 0.73 + 1.5}]
+hbar m4 $cpad_x [expr {$x_cpad_via + 1.4}] $cpad_y 2.0
+cuts via3 $x_cpad_via [expr {$cpad_y - 0.5}] [expr {$x_cpad_via + 1.4}] [expr {$cpad_y + 0.5}]
+cuts via2 $x_cpad_via [expr {$cpad_y - 0.5}] [expr {$x_cpad_via + 1.4}] [expr {$cpad_y + 0.5}]
+hbar m2 $x_cpad_via [expr {$x_bar0 + 1.0}] $cpad_y 0.6
+cuts via2 $x_bar0 [expr {$cpad_y - 0.3}] [expr {$x_bar0 + 1.0}] [expr {$cpad_y + 0.3}]
 
 # --- supply rails along the top ---
 
+# Stacked rails, vss in metal3 and vdd in metal4 over it. Mn1's metal4 plane
+# lands on a vss tab below the vdd rail, and the vdd planes run over the vss
+# rail into theirs.
 set y_top [expr {max($load_top, $above(bleed_on) + 0.5, $cpad_y + $cpad_hy)}]
-set y_vss [expr {$y_top + 1.25}]
-set y_vdd [expr {$y_top + 3.25}]
-set x_end [expr {max($sw_right, [lindex $load_xs end] + $load_pitch / 2.0, $cl_x + $cl_hx)}]
-hbar m4 0 $x_end $y_vss 1.5
-hbar m4 0 $x_end $y_vdd 1.5
-port vss m4 0.4 $y_vss
-port vdd m4 0.4 $y_vdd
+set y_vss0 [expr {$y_top - 2.0}]
+set y_vdd0 [expr {$y_top + 0.5}]
+set y_rail1 [expr {$y_top + 4.0}]
+set x_end [expr {max($x_fp1, [lindex $load_xs end] + $load_pitch / 2.0, $cl_x + $cl_hx)}]
+rect m3 0 $y_top $x_end $y_rail1
+rect m4 0 $y_vdd0 $x_end $y_rail1
+port vss m3 $mn1_x [expr {$y_top + 2.25}]
+port vdd m4 $mp1_x [expr {$y_top + 2.25}]
 
-proc drop {x y1 y2} {
-    via2 $x $y1
-    vbar m3 $x $y1 $y2 0.5
-    via3 $x $y2
-}
-
-# vdd: loads, Mp1, logic
-foreach {x y} $load_vdd { drop $x $y $y_vdd }
-drop $x_vdd $mp1_ys $y_vdd
-drop [expr {$logic_x1 + 0.9}] $below(vdd) $y_vdd
-
-# vss: Mn1, logic, Cpad and the loads' ring
-vbar m3 $x_vss $mn1_ys $y_vss 0.5
-via3 $x_vss $y_vss
-drop [expr {$logic_x1 + 1.9}] $below(vss) $y_vss
-vbar m4 $cpad_strip [expr {$cpad_y}] [expr {$y_vss}] 0.48
+# vss: Mn1's plane, Cpad's bottom plate, the logic and the loads' ring
+set mn1_x0 [expr {$mn1_x - $half_n}]
+set mn1_x1 [expr {$mn1_x + $fingers_n / 2.0 * $pitch_n + 0.2}]
+rect m4 $mn1_x0 $mn1_y0 $mn1_x1 [expr {$y_top + 0.1}]
+rect m3 $mn1_x0 $y_vss0 $mn1_x1 $y_top
+cuts via3 $mn1_x0 $y_vss0 $mn1_x1 [expr {$y_top + 0.1}]
+vbar m4 $cpad_strip $cpad_y [expr {$y_top + 0.1}] 0.48
+cuts via3 [expr {$cpad_strip - 0.35}] $y_vss0 [expr {$cpad_strip + 0.35}] [expr {$y_top + 0.1}]
+via2 [expr {$logic_x1 + 1.9}] $below(vss)
+vbar m3 [expr {$logic_x1 + 1.9}] $below(vss) $y_top 0.5
 set x_dummy [lindex $load_xs 0]
 via1 $x_dummy $yt
-drop $x_dummy $yt $y_vss
+via2 $x_dummy $yt
+vbar m3 $x_dummy $yt $y_top 0.5
+
+# vdd: Mp1's plane, the loads' plane and the metal4 between them, the logic
+set vdd_x0 [expr {[tcl::mathfunc::min {*}$end_x(vdd)] - $head}]
+set vdd_x1 [expr {[tcl::mathfunc::max {*}$end_x(vdd)] + $head}]
+rect m4 [expr {$mp1_x - $fingers_p / 2.0 * $pitch_p - 0.2}] $mp1_y0 [expr {$mp1_x + $half_p}] $y_vdd0
+rect m4 $vdd_x0 [expr {$yt - 1.0}] $vdd_x1 $y_vdd0
+rect m4 [expr {$mp1_x + $half_p}] [expr {$load_top + 0.5}] $vdd_x1 $y_vdd0
+set x_logic_vdd [expr {$logic_x1 + 0.9}]
+via2 $x_logic_vdd $below(vdd)
+via3 $x_logic_vdd $below(vdd)
+hbar m3 [expr {$x_logic_vdd - 0.35}] [expr {$x_logic_vdd + 0.35}] $below(vdd) 0.4
 
 # --- write ---
 
