@@ -11,8 +11,8 @@ CORE = "samrix_core"
 CORE_FILES = ["spice/samrix_gm.sp", "spice/samrix_swpair.sp", "spice/samrix_core.sp"]
 
 # Wire loads of the schematic core, from the capacitance-only extraction of the
-# drawn core at gmd and cs (76 fF and 19 fF at tt)
-WIRES = ["Cw_gmd gmd vss 76f", "Cw_cs cs vss 19f"]
+# drawn core at gmd and cs (89 fF and 24 fF at tt)
+WIRES = ["Cw_gmd gmd vss 89f", "Cw_cs cs vss 24f"]
 
 # Step check, run on the schematic core only: the lower level at phase 0 again
 # with the largest step halved. A half-step run costs as much as two of the

@@ -301,8 +301,8 @@ Review of the second landing
 ----------------------------
 
 The figures of this table are the review's own, from short runs on the landed design at the corners
-named. None of these findings is fixed yet. Each open one stands in ``signoff/pending`` under the key in
-its last column.
+named; the fixes give the figures of the ``signoff run`` that the README names, or of the run they name.
+Each open one stands in ``signoff/pending`` under the key in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -319,18 +319,28 @@ its last column.
        source, 9.1 ohm in Mp1's) the ss_hot gain falls from 14.89 to 13.04 dB and the ff_cold step 3
        drop from 1121.5 to 893 mV, so a nominal part fails its self-test.
      - high
-     - Not fixed yet. Via arrays and straps sized from the worst-corner current at 85 C, each path at
-       most 0.5 ohm by hand, with Mn1's reference on a like source path.
-     - Open (``wiring_current``): a current-density table in the design notes, and ``gain`` at ss_hot
-       and ``oppoint`` at ff_cold with the calculated resistances added.
+     - Fixed. Via arrays on every layer change and straps sized from the worst-corner current at 85 C
+       (step 3 and step 1 included), sources strapped along each row onto metal4 planes, the rails moved
+       over Mn1 and Mp1. The largest ratio to the kit's limit is 0.89; Mn1's source path is 0.135 ohm,
+       Mp1's 0.112, ``gmd`` 0.49, ``cs`` 0.45 and each load's VDD contact 0.34 ohm by hand. Mn1's
+       0.9 mV of source drop, absent in the bias block's reference, lowers its current by about 0.6 %.
+     - The current-density table in the design notes (wiring for the core's currents), and
+       ``make wiring``: with the resistances added the ss_hot gain reads 14.91 dB (14.87 without) and
+       the ff_cold step 3 drop 1437.0 mV (1438.2 without). ``signoff run signoff/core.toml`` passes
+       with its layout fault caught.
    * - T2
      - The step 3 drop is Mn1's mirrored current. At ff_cold over 20 samples its sigma is 66.8 mV, the
        window margin spreads from -48.5 to 224 mV, and one of six self-test samples reads a failing
        word. The own ``drop_sigma`` row covers only the step 1 drop at tt.
      - high
-     - Not fixed yet. Larger references, or a step 3 level that does not hang on Mn1's mirror.
-     - Open (``step3_mismatch``): own rows at ff_cold over 20 samples on the window margin, the step 3
-       sigma and the self-test word.
+     - Fixed. Four times larger references and loop devices gave 30.5 mV at most within the bias
+       block's current row, so while ``bleed_off`` is high a switched leg adds two thirds to Mn1's
+       reference and the forced node sits near its floor. The self-test now sees a weak Mn1 less sharply
+       (at tt only below about 40 % of its current), and the planted half-current fault fails at the cold
+       corners only (design notes, step 3 drop over mismatch).
+     - Own rows ``window_margin_mismatch`` (at least 50 mV in every sample at ss_hot, ff_cold and
+       ff_hot), ``drop3_sigma`` (at most 25 mV at ss_hot and ff_cold) and ``selftest_mismatch`` (word
+       passes in 20 samples at ss_hot and ff_cold). ss_hot is where the step 3 margin is now least.
    * - T3
      - The noise estimate is 13.34 dB at ss_hot and 13.59 dB at a crossing that CI does not run. The
        crossing state reads the gate noise at 10 MHz only, while the window at twice the LO also folds
@@ -354,9 +364,10 @@ its last column.
        current follows the constant-gm cell while the bleed absorbs the excess. The datasheet gives
        power at tt only.
      - low
-     - Not fixed yet. Power at every corner in the datasheet, and Mn1's current held nearer its tt value
-       where gain and window margin allow.
-     - Open (``power_corners``): ``gain`` prints power at every corner.
+     - Power at every corner in the datasheet (10.76 mW at ff_cold to 22.54 mW at ff_hot) with what drives
+       it. Mn1's current is not held nearer its tt value, because ss_hot has the least gain and the highest
+       noise estimate and Mn1's gm holds both there (design notes, supply power over the corners).
+     - ``gain`` prints the power at every corner; the datasheet's supply power table.
    * - T6
      - The switching pair's buses are not mirrored (``lon_g`` has 2.77 fF to ``cs`` against 0.65 fF
        from ``lop_g``). Set to their means, the couplings move the offset by about 0.2 mV.

@@ -155,6 +155,7 @@ make            # every bench once at tt, no mismatch, and the results table
 make test       # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
 make layout     # the drawn core, build/layout/samrix_core.gds, from layout/samrix_core.tcl
 make crossings  # block benches at corners outside CI; writes doc/crossings.txt
+make wiring     # gain at ss_hot and oppoint at ff_cold with the core's wiring resistance; writes doc/wiring.txt
 make doc/samrix_core.png  # the picture of the drawn core (needs the klayout Python module)
 make records    # the model at every corner, IIP3 and noise at ss_hot; writes doc/records/
 make plots      # the datasheet's plots from doc/records/ (needs matplotlib)

@@ -82,6 +82,7 @@ drawn mixer core simulated from its capacitance-only extraction with the other b
 | IF -3 dB bandwidth | 2 pF per pin | at least 40 MHz | 221 MHz (ss_cold) | 264 MHz | 336 MHz (ss_hot) | transistors, extracted core (`ifbw`) |
 | IF DC offset | LO running, 20 mismatch samples at tt | within 30 mV | -13.0 mV | | 8.8 mV (largest positive) | transistors, extracted core (`offset`) |
 | supply power | normal operation, tt | at most 18 mW | 15.95 mW | 15.95 mW | | transistors, extracted core (`gain`) |
+| supply power over the corners | normal operation, LO running | | 22.54 mW (ff_hot) | 15.95 mW | 10.76 mW (ff_cold) | transistors, extracted core (`gain`) |
 | self-test word | every corner, and 20 mismatch samples at tt | pass | pass | pass | pass | transistors with the sequencer in Icarus (`selftest`) |
 | gain over the core without inductor and Mp1 (stretch) | tt, equal transconductor current | at least 3 dB | | 15.27 dB | | transistors, extracted core (`conv`) |
 | LO swing loop, overshoot of a step recovery | replica load, 20 uA step | at most 20 % | 10.5 % (ss_cold) | 6.7 % | 2.0 % (ss_hot) | schematic (`lobuf`) |
@@ -95,6 +96,24 @@ The worst IIP3 comes with an IM3 slope of 3.02 dB/dB at ss_hot. Where a slope is
 bench prints the lower of the two single-level figures, so the figure is never optimistic. The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in a transient. The switch-current ratio that our design review asked for (at least 60 mV) is also
 unmet, at 36.8 to 57.6 mV, while the IIP3 rows hold.
+
+## Supply power
+
+The specification bounds the power at typical only. At the other corners it follows Mn1's current, which the
+constant-gm cell sets for a constant gm, so it rises where mobility is low (hot) and where the bias resistor is
+low (low poly). The bleed PMOS takes up what the switches do not need, so the extra current never reaches the
+loads. The LO buffer, the followers and the bias block are referred to the same cell and move with it.
+
+| corner | supply power | Mn1 | rest of the IP |
+|---|---|---|---|
+| tt | 15.95 mW | 4.70 mA | 4.12 mA |
+| ss_hot | 20.26 mW | 6.80 mA | 5.00 mA |
+| ss_cold | 11.27 mW | 3.26 mA | 3.28 mA |
+| ff_hot | 22.54 mW | 6.70 mA | 5.23 mA |
+| ff_cold | 10.76 mW | 2.92 mA | 3.27 mA |
+
+The power is that of the `gain` bench with the LO running. The currents are from an operating point of the
+schematic with the LO at its mid level, where Mn1's current is the core's whole supply current.
 
 ## Curves
 
@@ -185,6 +204,11 @@ show (runs at tt on the schematic, from the design notes).
   model was run at 10 nH only, and the gain falls by about 1.5 dB from 2.2 to 2.7 GHz at that value. The
   core labels `gmd` and `cs` on inner metal, not yet as pins at its edge, so the inductor's connection must
   be drawn into the core at the analog top.
+- The core's supply ports sit on rails over the transconductor: `vss` on metal3 above Mn1 and `vdd` on
+  metal4 above Mp1, and `cs` is on a metal4 strap at the left end of the switch row. At 85 C the `vdd` rail
+  carries about 7.1 mA and the `vss` rail about 6.9 mA, so the analog top's straps to them must be at least
+  2.6 um of metal1 or metal2, or 1.1 um of metal3 or metal4 (the kit's limits at 90 C), with via arrays of
+  at least 25 via1 or 15 via2 or via3 cuts at each layer change.
 - The LO must be 600 mV peak-to-peak differential with real edges. The CML buffer gives 1.04 to 1.19 V
   differential peak-to-peak at the switch gates over the sign-off corners (`lobuf`), and 0.975 V at ff,
   1.71 V, 85 C with low passives, a crossing outside them that is listed as open.

@@ -136,6 +136,45 @@ at ss_cold (half its window margin). The hold now closes about 150 ns after `ble
 hold's control, emptied at once when `bleed_off` rises), well inside the sequencer's ten IDLE cycles. The
 restart bench reads the restarted step 1 drop within 18 mV of a clean run at tt (795 against 813 mV, CI run).
 
+## Step 3 drop over mismatch
+
+The step 3 drop is Mn1's whole current in one load, and Mn1 mirrors a 59 uA reference (a 2.4 um diode fed
+from the constant-gm loop through a PMOS mirror). Over 20 mismatch samples at ff_cold that current spread
+by 6 %, so the step 3 drop read 941 to 1233 mV with a sigma of 66.8 mV and the window margin went down to
+-48.5 mV. At ff_cold the drop is not squeezed against the rail, so nothing compresses the spread.
+
+Larger devices were tried first, on a copy of the bias block (`oppoint` at ff_cold, 20 samples). The
+reference diode and its PMOS four times wider (236 uA) gave a sigma of 51.5 mV. The constant-gm loop and
+the mirrors at four times the area gave 48.8 mV, and both together 30.5 mV. The loop devices carry part
+of the spread, and the bias block's own supply-current row (400 uA) leaves no room for more, so a
+larger reference alone cannot reach 25 mV.
+
+The step 3 level therefore no longer hangs on the mirror. While `bleed_off` is high a switched PMOS leg
+(`XMo1b`, 39 uA at tt) adds two thirds to Mn1's reference. Mn1 then asks for more current than the load
+can pass, and the forced node sits near its floor, where a few percent of current moves it little. A boost
+of one third was not enough (46.8 mV at ff_cold). With two thirds, `oppoint` over 20 samples gives a step 3
+sigma of 3.0 mV at ss_hot and 16.3 mV at ff_cold, and the least window margin of any sample is 129.8 mV
+at ff_hot, in step 1 (extracted core as first drawn). The own rows `window_margin_mismatch`, `drop3_sigma`
+and `selftest_mismatch` hold this at ss_hot, where the step 3 margin is now least, at ff_cold, where the
+drop spreads most, and (window margin only) at ff_hot.
+
+Mn1's gate follows `vbn` through Rbn and Cin, about 110 ns, so at the step 3 strobe (120 ns into the
+step) the boost has not fully arrived. The `selftest` bench at ff_cold reads the step 3 drop at 1238 to
+1420 mV over 20 samples (sigma 42.6 mV), against 1385 to 1458 mV settled, and the word passes in all 20
+samples at ss_hot and ff_cold. Restarted after a cut in step 3, step 1 reads 689 mV at ff_cold, as
+before the boost (694 mV), because the boost leaves with `bleed_off` and the switch-current loop takes up
+the gate's tail.
+
+## Supply power over the corners
+
+The supply power is 15.95 mW at tt but 20.26 mW at ss_hot and 22.54 mW at ff_hot (`gain`). Mn1's current
+follows the constant-gm cell, 4.70 mA at tt and 6.80 mA at ss_hot, because the cell holds gm and not
+current, and the bleed absorbs the excess; the LO buffer, followers and bias block rise with the same
+cell from 4.1 to 5.2 mA. Holding Mn1 nearer its tt current was considered and not done. ss_hot is where
+the gain is least (14.78 dB at 2.48 GHz) and the noise estimate highest, and Mn1's gm is what holds both
+there, so a flatter current would take gm from the worst corner. The specification bounds power at typical
+only, and the datasheet now gives it at every corner.
+
 ## IF bandwidth bench and the loop
 
 The `ifbw` bench injects a test current at `cs` with one switch forced on, so half of it is common mode,
@@ -282,7 +321,66 @@ spacing or padding. With unequal row heights the Mn1 and Mp1 drain buses touched
 separate via columns of one metal3 strip. The first drawing put 121 fF on `gmd` and 32 fF on `cs`; keeping
 the generator's metal1 only on the via half of each stripe brought them to 76 fF and 19 fF. The loads are two
 series segments each, drawn P N N P between dummies, so the end contacts are about 41 % of each load
-instead of 20 %.
+instead of 20 %. The redrawn wiring below brought `gmd` to 89 fF and `cs` to 24 fF (a first version with
+metal3 drain straps and a full-height `cs` strap had 112 fF and 43 fF).
+
+## Wiring for the core's currents
+
+The first drawing used single vias on the high-current paths: Mn1's rows reached `vss` through one via2
+each and one via3, Mp1 returned through one via3, each load reached VDD through one via1, and `cs` was
+0.4 um of metal2. At the kit's limits for 90 C that is 4 to 14 times over, and with the resistance this
+implies put back (8.7 ohm in Mn1's source and 9.1 ohm in Mp1's) the `wiring` run on that drawing gives
+13.14 dB at ss_hot and 2.44 GHz.
+
+The core is now wired from the worst-corner currents at 85 C, read from the schematic's operating point
+with the LO at mid level (running) and in the self-test's forced states (step 3 with the boost). Every
+layer change is a via array, Mn1's and Mp1's rows each have a metal3 strap over their metal2 source bus
+with a via2 array along the whole row, the straps land on metal4 planes over the rows, and the `vss` and
+`vdd` ports sit on rails right above Mn1 (metal3) and Mp1 (metal4). The switching pair's buses are mirrored
+about `cs`, with `ifn_i` and `lop_g` above and `ifp_i` and `lon_g` below. Cuts were counted in the GDS with
+KLayout. The limits and resistances are the kit's technology LEF figures for Tj = 90 C: mcon 0.36 mA,
+via1 0.29 mA, via2 and via3 0.48 mA per cut, metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um;
+mcon 9.3 ohm, via1 4.5 ohm, via2 and via3 3.41 ohm per cut, metal1 and metal2 0.125 ohm/sq, metal3 and
+metal4 0.047 ohm/sq. The ratio is the current over the limit on the layer closest to it.
+
+| path | worst current at 85 C | cuts or width on each layer | limit on the tightest layer | ratio | resistance |
+|---|---|---|---|---|---|
+| Mn1 source to the `vss` port | 6.93 mA (ss_hot, step 1) | mcon 132, via1 132, via2 350, metal3 2.0 um per row, via3 280, metal4 plane 14.7 um, via3 180 to the rail | metal3, 13.6 mA a row | 0.26 | 0.135 ohm |
+| Mn1 drains to the `gmd` junction | 6.93 mA, 3.47 a row | mcon 120, via1 120, metal2 2.0 um per row, via2 120 | metal2, 5.6 mA a row | 0.62 | in `gmd` |
+| Mp1 source from the `vdd` port | 4.39 mA (ss_hot, step 1) | mcon 198, via1 198, via2 525, metal3 2.0 um per row, via3 420, metal4 plane 14.7 um | metal3, 13.6 mA a row | 0.11 | 0.112 ohm |
+| Mp1 drains to the `gmd` junction | 4.39 mA, 1.46 a row | mcon 180, via1 180, metal2 2.0 um per row, via2 180 | metal2, 5.6 mA a row | 0.26 | in `gmd` |
+| `gmd`, drain buses to the port | 2.75 mA running, 5.05 mA in step 3 (ff_hot) | metal3 junction 5.0 um | metal3, 34 mA | 0.15 | 0.49 ohm (Mn1 side), 0.40 ohm (Mp1 side) |
+| `cs`, port to the farthest switch source | 5.05 mA (ff_hot, step 3), 0.63 mA a finger | metal4 and metal3 1.6 um each, via3 213; a finger: mcon 3, via1 3, via2 2 | via1 of a finger, 0.87 mA | 0.72 | 0.45 ohm |
+| each load's VDD contact to the rail | 1.38 mA running, 4.96 mA in step 3 (ff_hot) | mcon 96, via1 102, via2 70, via3 56, metal4 plane 12.6 um | via3, 26.9 mA | 0.18 | 0.34 ohm |
+| load series joint, `ifp_i` side | as above | mcon 96, via1 102, via2 70 at each end, metal3 bar 2.0 um | metal3, 13.6 mA | 0.36 | 0.86 ohm |
+| load series joint, `ifn_i` side | as above | mcon 96, via1 102 at each end, metal2 bar 2.0 um | metal2, 5.6 mA | 0.89 | 0.71 ohm |
+| load to `ifn_i` bus | as above | the contact stack, metal4 route 1.6 um, via3 16, metal3 bus 0.9 um | metal3 bus, 6.1 mA | 0.81 | 2.30 ohm |
+| load to `ifp_i` bus | as above | the contact stack, metal3 route 1.6 um, metal3 bus 0.9 um | metal3 bus, 6.1 mA | 0.81 | 2.13 ohm |
+| switch drain tap, a finger | 0.17 mA running, 0.62 mA in step 3 | mcon 4, via1 5, via2 2 | via2, 0.96 mA | 0.65 | in the load rows |
+| `vdd` rail | 7.1 mA | metal4 3.5 um | 23.8 mA | 0.30 | 0.04 ohm to the loads |
+| `vss` rail | 6.9 mA | metal3 4.0 um | 27.2 mA | 0.25 | in Mn1's row |
+
+The resistances take the whole current over the whole length from the farthest via, so they are upper
+bounds; the two metal3 source straps of Mn1 feed its plane in parallel. Mn1's source path, Mp1's, `gmd`,
+`cs` and each load's VDD contact are at most 0.5 ohm. The rest of each load's path (series joint and IF
+end, 3.0 ohm) is in series with the 356 ohm load, where it adds 0.8 % to it and differs by 0.02 ohm
+between the two sides. Mn1's 0.135 ohm carries 0.9 mV at ss_hot, against none in the bias block's
+reference diode, which lowers Mn1's current by about 0.6 %.
+
+The `wiring` run (`make wiring`, committed as its printout) puts these resistances back into the
+extracted core, each in series between its devices and the net (the whole of each load's path lumped
+at its VDD end), and runs `gain` and `oppoint`:
+
+| figure | corner | without | with the wiring |
+|---|---|---|---|
+| gain at 2.44 GHz | ss_hot | 14.87 dB | 14.91 dB |
+| in-band gm | ss_hot | 43.70 mS | 43.27 mS |
+| step 3 drop | ff_cold | 1438.2 mV | 1437.0 mV |
+| window margin | ff_cold | 218.35 mV | 218.46 mV |
+
+The gain rises a little because the load's wiring adds to the load more than Mn1's source path takes from
+gm. With the step 3 boost, the first drawing's 8.7 ohm in Mn1's source leaves the ff_cold step 3 drop at
+1286 mV; the review measured 893 mV for it before the boost.
 
 ## What the self-test can and cannot see
 
@@ -300,6 +398,12 @@ and `gain` at tt on a copy of the schematic with the fault put in (2.44 GHz, 20 
 | switch-current amplifier tail dead | 0 / 1408 mV | fail, step 1 | -38.9 dB |
 | Mp1 open | 1408 / 1408 mV | fail, step 1 | 9.4 dB |
 | `force_n` input tied low (planted fault) | | fail (`selftest` row) | |
+
+The table was taken before the step 3 boost, which lifts the fault-free step 3 drop to about 1500 mV at tt
+and leaves the other rows as they are. It also makes the self-test less sharp on a weak Mn1. With Mn1 at half
+its current (the planted fault) step 3 still fails at the cold corners, but it reads 1205 mV at tt, so at tt
+the self-test now sees Mn1 only below about 40 % of its current (step 3) or below the switch current
+(step 1), where it saw 70 % before.
 
 The self-test therefore covers the bias of the core, the switch-current loop, the bleed and the force paths,
 but not the LO path, the RF coupling capacitors or the followers. A step with the LO running, reading the
@@ -390,4 +494,5 @@ judged nothing, because a stretch row gates nothing. Aimed at `function_tt` it w
 but that reran the whole-IP bench at every corner, about 8 CPU-minutes. The fault is now Mn1's reference
 diode in the bias block drawn 4.8 um wide, the width of the follower reference beside it. Mn1 mirrors
 about half its current, the in-band gm that `oppoint` reads falls from 52.8 to 32.6 mS at tt, and
-`window_margin` fails at every corner within a few seconds of operating points.
+`window_margin` fails within a few seconds of operating points. Since the step 3 boost it fails at ss_cold
+and ff_cold only (step 3 at 919 and 881 mV), see the step 3 note.
