@@ -193,7 +193,7 @@ Review of the first landing
        about 49 mV at ss_cold.
      - high
      - ``oppoint`` now reads the RF current per volt at 2.40, 2.44 and 2.48 GHz and keeps the largest. The
-       ratio is below 60 mV at every corner (36.8 mV at ff_cold to 57.6 mV at ss_hot), because gain times
+       ratio is below 60 mV at every corner (37.4 mV at ff_cold to 58.2 mV at ss_hot), because gain times
        ratio is fixed by the drop and the gain spreads over the corners (design notes, "Gain spread and the
        linearity rule").
      - Row ``linearity_ratio``: open, with its figures in ``signoff/pending``. IIP3 is read directly by
@@ -241,7 +241,8 @@ Review of the first landing
        run with the LO muted (the held buffer makes the word independent of it), with one LO-running run
        at ff_cold, and the function and noise benches take coarser steps where a check showed the
        figure holds (design notes, CI CPU time). Open: the README's CI run, alone on the machine, took
-       174 CPU-minutes, of which the two IIP3 benches take 91; the overrun is listed in
+       178 CPU-minutes, of which the two IIP3 benches take 86 and the self-test bench 17.5 (40 of its
+       65 runs are the mismatch rows at ss_hot and ff_cold); the overrun is listed in
        ``signoff/pending``.
      - ``selftest_lo`` (row ``selftest_lo_running``); CPU table in the README from the CI run.
 
@@ -373,4 +374,4 @@ Each open one stands in ``signoff/pending`` under the key in its last column.
        from ``lop_g``). Set to their means, the couplings move the offset by about 0.2 mV.
      - low
      - None needed against the 30 mV limit. Later drawings mirror the buses.
-     - The review's ``offset`` run at tt. The CI run's ``offset`` row reads -13.0 to 8.8 mV.
+     - The review's ``offset`` run at tt. The CI run's ``offset`` row reads -12.1 to 6.5 mV.

@@ -9,8 +9,10 @@ resonates the capacitance of both nodes. A CML buffer drives the switches from a
 followers drive the IF pins, and a constant-gm cell biases the transconductor, the LO buffer and the
 followers. A loop on the loads' common mode sets the bleed, so the switch current times the load is a
 fixed fraction of VDD (7/15) at every corner. For production test, a StrongARM comparator and a
-SystemVerilog sequencer freeze the LO in three states and shift out a 12-bit pass/fail word. The mixer
-core is drawn in Magic and simulated from its extraction.
+SystemVerilog sequencer freeze the LO in three states and shift out a 12-bit pass/fail word. In the third
+state the bleed is off and Mn1's reference is raised by two thirds, so the forced node sits near its floor,
+where mismatch moves it little. The mixer core is drawn in Magic, wired for its currents at
+85 C, and simulated from its extraction.
 
 ```
             vdd
@@ -31,9 +33,9 @@ core is drawn in Magic and simulated from its extraction.
 ## Results
 
 The figures below come from one CI run on this machine (8 cores): `.ci/run` in a fresh clone with an empty
-HOME at commit 8f2481a, which ran pytest (173 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF
+HOME at commit 660bb9b, which ran pytest (177 passed), then `signoff run` on `signoff/core.toml` (SIGNOFF
 PASS) and on `signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted faults. The commits after
-that run change only the documents and the list of open items. The mixer core is simulated from its capacitance-only extraction in
+that run change only the documents, the records and plots, the crossing printout and the list of open items. The mixer core is simulated from its capacitance-only extraction in
 every row except the binding IIP3 row, which keeps the schematic core, and the other blocks are schematics
 with estimated wire loads. The model row compares the model, with parameters from that corner's block
 simulations, against the same bench's own transistor transients. The corners are tt (1.80 V, 27 C), ss_hot
@@ -42,24 +44,24 @@ simulations, against the same bench's own transistor transients. The corners are
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| conversion gain, 2.40 to 2.48 GHz | at least 12 dB | 14.89 dB (up to 18.77 dB) | ss_hot, 2.48 GHz | extracted core | met |
-| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 13.34 dB | ss_hot | extracted core, frozen-state estimate | met |
-| IIP3, tones at 10 and 15 MHz IF | at least -12 dBm | -7.11 dBm (slope 3.02) | ss_hot | schematic core | met |
+| conversion gain, 2.40 to 2.48 GHz | at least 12 dB | 14.78 dB (up to 18.59 dB) | ss_hot, 2.48 GHz | extracted core | met |
+| SSB noise figure estimate, 10 MHz IF | at most 14 dB | 13.41 dB | ss_hot | extracted core, frozen-state estimate | met |
+| IIP3, tones at 10 and 15 MHz IF | at least -12 dBm | -6.94 dBm (slope 3.01) | ss_hot | schematic core | met |
 | IF -3 dB bandwidth into 2 pF | at least 40 MHz | 221 MHz | ss_cold | extracted core | met |
-| IF DC offset, 20 mismatch samples | within 30 mV | -13.0 mV | tt | extracted core | met |
+| IF DC offset, 20 mismatch samples | within 30 mV | -12.1 mV | tt | extracted core | met |
 | supply power | at most 18 mW | 15.95 mW | tt | extracted core | met |
 | self-test word reads pass | pass | pass | every corner | transistors with the RTL in Icarus | met |
 | self-test over 20 mismatch samples | pass | pass | tt | transistors with the RTL in Icarus | met |
-| whole IP from a supply ramp, gain at 2.44 GHz | at least 12 dB | 14.96 dB (17.54 dB at tt) | ss_hot | extracted core | met |
+| whole IP from a supply ramp, gain at 2.44 GHz | at least 12 dB | 14.85 dB (17.38 dB at tt) | ss_hot | extracted core | met |
 | LO swing loop, overshoot of a step recovery | at most 20 % | 10.5 % | ss_cold | schematic | met |
 | bias start-up from a 100 us ramp | starts | starts | every corner | schematic | met |
-| model against transistor gain | within 1.5 dB | 0.40 dB (0.10 dB at tt) | ss_hot | model and extracted core | met |
+| model against transistor gain | within 1.5 dB | 0.40 dB (0.11 dB at tt) | ss_hot | model and extracted core | met |
 | sequencer bench, failed checks | none | 0 of 429 checks in 14 cases | | RTL in Icarus | met |
 | sequencer reset, unknown outputs | none | 0 in 36 cases | | RTL in Icarus | met |
 | sequencer routing violations | none | 0 | | stock OpenROAD flow, sky130hd | met |
 | sequencer slack, slow and fast Liberty corners | at least 0 ns | 0.161 ns (slow), 0.093 ns (fast), both hold | | stock OpenROAD flow | met |
-| gain boost over the reference core (stretch) | at least 3 dB | 15.27 dB at equal headroom, 11.61 dB with the same loads | tt | extracted core | met |
-| IIP3 after extraction (stretch) | at least -12 dBm | -6.72 dBm (slope 2.33, worse single level) | ff_cold | extracted core | met |
+| gain boost over the reference core (stretch) | at least 3 dB | 15.12 dB at equal headroom, 11.45 dB with the same loads | tt | extracted core | met |
+| IIP3 after extraction (stretch) | at least -12 dBm | -6.74 dBm (slope 2.27, worse single level) | ff_cold | extracted core | met |
 
 Our own rows from the design reviews are in the same run:
 
@@ -68,15 +70,18 @@ Our own rows from the design reviews are in the same run:
 | comparator decisions and slowest decision | all right, at most 5 ns | all right, 2.51 ns | ss_cold |
 | switch-current loop, overshoot of a 100 uA step recovery | at most 20 % | 0.21 % | ff_hot |
 | bias block current | at most 400 uA | 306 uA | ss_hot |
-| forced node's distance from the self-test windows | at least 100 mV | 131.5 mV (step 3) | ff_cold |
-| mismatch sigma of the step 1 forced drop, 20 samples | at most 25 mV | 8.1 mV | tt |
+| forced node's distance from the self-test windows | at least 100 mV | 141.7 mV (step 1) | ff_hot |
+| mismatch sigma of the step 1 forced drop, 20 samples | at most 25 mV | 10.0 mV | tt |
+| forced node's distance from the windows in every one of 20 mismatch samples | at least 50 mV | 129.8 mV (step 1) | ff_hot (also run at ss_hot and ff_cold) |
+| mismatch sigma of the step 3 forced drop, 20 samples | at most 25 mV | 16.4 mV (2.9 mV at ss_hot) | ff_cold |
+| self-test word over 20 mismatch samples | pass | pass | ss_hot and ff_cold |
 | self-test cut in step 3 and restarted | pass | pass | every corner |
 | self-test with the LO running through the test | pass | pass | ff_cold |
-| IM3 move with the largest step halved | at most 0.5 dB | 0.27 dB | ff_cold |
-| switch current over the in-band RF current per volt | at least 60 mV | 36.8 mV (57.6 mV at ss_hot) | ff_cold, unmet and listed in `signoff/pending` |
+| IM3 move with the largest step halved | at most 0.5 dB | 0.33 dB | ff_cold |
+| switch current over the in-band RF current per volt | at least 60 mV | 37.4 mV (58.2 mV at ss_hot) | ff_cold, unmet and listed in `signoff/pending` |
 
-The binding IIP3 row reads -7.11 dBm (ss_hot) to -4.84 dBm (ff_hot), with IM3 slopes of 2.56 to 3.02 between
--42 and -37 dBm per tone and at least 11.9 dB between the upper level and clipping. Where the slope is off 3
+The binding IIP3 row reads -6.94 dBm (ss_hot) to -4.75 dBm (ff_hot), with IM3 slopes of 2.51 to 3.01 between
+-42 and -37 dBm per tone and at least 12.0 dB between the upper level and clipping. Where the slope is off 3
 by more than 0.5 the bench prints the worse single-level figure instead. The self-test and restart decks hold both LO pins at their common mode,
 as a tester without a 2.4 GHz source would, because the sequencer holds the LO buffer in every step. One run
 with the LO running (`selftest_lo`, at ff_cold) reads the same word.
@@ -93,7 +98,7 @@ from those records.
 
 Four planted faults are caught. The LO buffer's `force_n` input tied low fails the `selftest` row at every
 corner. Mn1's reference diode in the bias block drawn twice as wide halves Mn1's current (the model's gm
-falls) and fails `window_margin`. The sequencer's expected pattern with its last bit inverted fails the
+falls) and fails `window_margin` at the cold corners. The sequencer's expected pattern with its last bit inverted fails the
 `logic` row. The B halves of the switching pair taken to the wrong load in the drawing script fail LVS in
 `signoff/core.toml`. The drawn core is 10 644 um2 (117.0 um by 91.0 um, below).
 
@@ -102,50 +107,49 @@ falls) and fails `window_margin`. The sequencer's expected pattern with its last
 ### Extracted core against schematic
 
 The same benches run on the schematic core (`signoff sim signoff/samrix.toml gain ifbw offset
---schematic`, on this machine on the same circuits just before the CI run) give the comparison below. The schematic core carries no
+--schematic`, on this machine on the same circuits just after the CI run) give the comparison below. The schematic core carries no
 wire estimates at `gmd` and `cs`, because the extraction replaces them.
 
 | figure | extracted core (CI run) | schematic core |
 |---|---|---|
-| gain, least and most over corners and band | 14.89 to 18.77 dB | 15.31 to 19.64 dB |
-| IF -3 dB bandwidth, least and most | 221 to 336 MHz | 230 to 355 MHz |
-| IF DC offset over 20 samples at tt | -13.0 to 8.8 mV | -10.6 to 7.5 mV |
+| gain, least and most over corners and band | 14.78 to 18.59 dB | 15.31 to 19.64 dB |
+| IF -3 dB bandwidth, least and most | 221 to 334 MHz | 230 to 355 MHz |
+| IF DC offset over 20 samples at tt | -12.1 to 6.5 mV | -15.8 to 6.3 mV |
 
-The extraction adds about 60 fF at `gmd` and 10 fF at `cs` against the old estimates, and costs 0.4 to
-0.9 dB of gain. `make crossings` ran the block benches and the gain bench once at five crossings outside the
+The extraction puts 89 fF of wiring at `gmd` and 24 fF at `cs` and costs 0.3 to 1.2 dB of gain. `make crossings` ran the block benches and the gain bench once at five crossings outside the
 CI corners (`doc/crossings.txt`). The comparator, which took 6.64 ns at ss, 1.71 V, -40 C with low
 passives, now decides in 3.26 ns there with larger hold capacitors. One miss stays listed in
 `signoff/pending`: the LO swing is 0.975 V at ff, 1.71 V, 85 C with low passives, below the 1.0 V budget.
 
 ### CPU time
 
-The CI run took 1555 s of wall time (26 minutes) and 10 284 s of user and 132 s of system time (174
+The CI run took 1482 s of wall time (25 minutes) and 10 524 s of user and 146 s of system time (178
 CPU-minutes) with up to 8 simulations side by side, alone on this machine (8 cores). That is above the
-budget of 150 CPU-minutes, and the overrun is listed in `signoff/pending`. The benches that did not change
-since the run of 123 CPU-minutes in the design notes took 1.3 to 1.4 times their time there (`iip3` 616
-against 476 s a run, `function` 321 against 227 s), so part of the overrun is this machine's speed and
-part is the model, the sequencer's benches and flow, and the planted faults that came in after that run.
-The two IIP3 benches take 91 of the 174 minutes; the design notes (CI CPU time) say why their length
-stays. On a 2-core machine at this speed the run is about 90 minutes, within CI's 120. The table sums the
-wall time of each run (folder creation to its last file) in that CI run; each is one ngspice thread
-except where named.
+budget of 150 CPU-minutes, and the overrun is listed in `signoff/pending`. The two IIP3 benches take 86 of
+the 178 minutes, and the design notes (CI CPU time) say why their length stays. The self-test bench now
+takes 17.5 minutes, because the mismatch rows at ss_hot and ff_cold add 40 runs. This machine is slower
+than the one of the run of 123 CPU-minutes in the design notes (`function` took 310 s a run here against
+227 s there, on a core redrawn since). On a 2-core machine at this speed the run is about 90 minutes,
+within CI's 120. The table sums the wall time of each run (folder creation to its last file) in that CI
+run; each is one ngspice thread except where named.
 
 | bench | runs | minutes | seconds per run |
 |---|---|---|---|
-| `iip3` (extracted core) | 5 | 51.3 | 616 |
-| `iip3_sch` (schematic core, with the step check) | 5 | 39.6 | 476 |
-| `function` | 5 | 26.7 | 321 |
-| `gain` | 16 | 11.3 | 42 |
-| `model` (two ngspice runs at a time) | 5 | 11.3 | 136 |
-| `offset` | 20 | 7.2 | 22 |
-| `selftest` (LO muted) | 25 (5 corners, 20 samples) | 6.8 | 16 |
-| `noise` | 5 | 5.0 | 60 |
-| `selftest_lo` (LO running) | 1 | 3.8 | 228 |
-| `flow` (OpenROAD, two threads) | 1 | 2.3 | 139 |
-| `conv` | 1 | 2.3 | 137 |
-| `restart` (LO muted) | 5 | 2.2 | 27 |
-| `selftest` under the planted `force_n` fault | 5 | 1.3 | 15 |
-| `lobuf`, `oppoint`, `comp`, `isw`, `ifbw`, `startup`, the other two faults | 56 | 3.4 | |
+| `iip3` (extracted core) | 5 | 46.7 | 561 |
+| `iip3_sch` (schematic core, with the step check) | 5 | 39.2 | 470 |
+| `function` | 5 | 25.8 | 310 |
+| `selftest` (LO muted) | 65 (5 corners, 20 samples at tt, ss_hot and ff_cold) | 17.5 | 16 |
+| `model` (two ngspice runs at a time) | 5 | 12.7 | 152 |
+| `gain` | 16 | 10.4 | 39 |
+| `offset` | 20 | 7.6 | 23 |
+| `noise` | 5 | 5.3 | 64 |
+| `selftest_lo` (LO running) | 1 | 2.8 | 167 |
+| `oppoint` | 85 (5 corners, 20 samples at tt, ss_hot, ff_cold and ff_hot) | 2.4 | 2 |
+| `restart` (LO muted) | 5 | 2.1 | 25 |
+| `conv` | 1 | 2.0 | 119 |
+| `flow` (OpenROAD, two threads) | 1 | 1.9 | 117 |
+| `selftest` under the planted `force_n` fault | 5 | 1.2 | 14 |
+| `lobuf`, `comp`, `isw`, `ifbw`, `startup`, the other two faults | 31 | 2.1 | |
 | `logic`, `reset`, `signoff/core.toml` and pytest | | under 1 | |
 
 ## Using it
@@ -173,7 +177,7 @@ SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs what is missing and runs `make 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the analog top `samrix.sp` |
-| `bench/` | ngspice decks, their post-processing scripts, the command benches (noise, schematic-core IIP3, model, logic and reset), and the scripts that collect records and draw the datasheet's plots |
+| `bench/` | ngspice decks, their post-processing scripts, the command benches (noise, schematic-core IIP3, model, logic, reset and the wiring run), and the scripts that collect records and draw the datasheet's plots |
 | `layout/` | the Magic script that draws the core, and the script that renders its picture |
 | `model/` | the gain and noise model of the mixer |
 | `measure/` | measurement code (FFT, IIP3, noise combination, switching averages, word decoding) |

@@ -66,25 +66,26 @@ corner moves the load drop, so each slow and fast MOS corner takes the poly corn
 ## Electrical characteristics
 
 Every figure below is from the CI run that the README names (`signoff run signoff/samrix.toml`, commit
-8f2481a), over the five corners and, where the row asks, 20 mismatch samples at tt, except the model's noise
-figure, which comes from `make records` on the same sources. "Extracted core" means the
+660bb9b), over the five corners and, where the row asks, 20 mismatch samples, except the model's noise
+figure, which comes from `make records` on the same sources. The supply power over the corners is what the
+same run's `gain` bench printed at 2.44 GHz. "Extracted core" means the
 drawn mixer core simulated from its capacitance-only extraction with the other blocks as schematics.
 
 | parameter | conditions | limit | worst | typical (tt) | best | from |
 |---|---|---|---|---|---|---|
-| conversion gain | 2.40 to 2.48 GHz, 10 MHz IF, IF over RF pin voltage | at least 12 dB | 14.89 dB (ss_hot, 2.48 GHz) | 17.66 dB (2.44 GHz) | 18.77 dB (ss_cold, 2.40 GHz) | transistors, extracted core (`gain`) |
-| conversion gain, whole IP | from a supply ramp, sequencer idle, 2.44 GHz | at least 12 dB | 14.96 dB (ss_hot) | 17.54 dB | 18.07 dB (ff_cold) | transistors, extracted core (`function`) |
-| model against transistor gain | largest difference at 2.40, 2.44 and 2.48 GHz | at most 1.5 dB | 0.40 dB (ss_hot) | 0.10 dB | 0.10 dB (ff_hot) | model, parameters from the extracted core (`model`) |
-| SSB noise figure | 10 MHz IF, estimate | at most 14 dB | 13.34 dB (ss_hot) | 11.72 dB | 10.84 dB (ff_cold) | frozen-state .noise, extracted core (`noise`) |
-| SSB noise figure, model | 10 MHz IF | | 8.20 dB (ss_hot) | 7.46 dB | 7.00 dB (ss_cold) | model (`make records`) |
-| IIP3 | tones at 10 and 15 MHz IF | at least -12 dBm | -7.11 dBm (ss_hot) | -5.26 dBm | -4.84 dBm (ff_hot) | transistors, schematic core (`iip3_sch`) |
-| IIP3 after extraction (stretch) | as above | at least -12 dBm | -6.72 dBm (ff_cold) | -5.16 dBm | -4.74 dBm (ff_hot) | transistors, extracted core (`iip3`) |
-| IF -3 dB bandwidth | 2 pF per pin | at least 40 MHz | 221 MHz (ss_cold) | 264 MHz | 336 MHz (ss_hot) | transistors, extracted core (`ifbw`) |
-| IF DC offset | LO running, 20 mismatch samples at tt | within 30 mV | -13.0 mV | | 8.8 mV (largest positive) | transistors, extracted core (`offset`) |
+| conversion gain | 2.40 to 2.48 GHz, 10 MHz IF, IF over RF pin voltage | at least 12 dB | 14.78 dB (ss_hot, 2.48 GHz) | 17.51 dB (2.44 GHz) | 18.59 dB (ss_cold, 2.40 GHz) | transistors, extracted core (`gain`) |
+| conversion gain, whole IP | from a supply ramp, sequencer idle, 2.44 GHz | at least 12 dB | 14.85 dB (ss_hot) | 17.38 dB | 17.86 dB (ff_cold) | transistors, extracted core (`function`) |
+| model against transistor gain | largest difference at 2.40, 2.44 and 2.48 GHz | at most 1.5 dB | 0.40 dB (ss_hot) | 0.11 dB | 0.10 dB (ff_hot) | model, parameters from the extracted core (`model`) |
+| SSB noise figure | 10 MHz IF, estimate | at most 14 dB | 13.41 dB (ss_hot) | 11.80 dB | 10.92 dB (ff_cold) | frozen-state .noise, extracted core (`noise`) |
+| SSB noise figure, model | 10 MHz IF | | 8.24 dB (ss_hot) | 7.50 dB | 7.03 dB (ss_cold) | model (`make records`) |
+| IIP3 | tones at 10 and 15 MHz IF | at least -12 dBm | -6.94 dBm (ss_hot) | -5.18 dBm | -4.75 dBm (ff_hot) | transistors, schematic core (`iip3_sch`) |
+| IIP3 after extraction (stretch) | as above | at least -12 dBm | -6.74 dBm (ff_cold) | -5.17 dBm | -4.64 dBm (ff_hot) | transistors, extracted core (`iip3`) |
+| IF -3 dB bandwidth | 2 pF per pin | at least 40 MHz | 221 MHz (ss_cold) | 263 MHz | 334 MHz (ss_hot) | transistors, extracted core (`ifbw`) |
+| IF DC offset | LO running, 20 mismatch samples at tt | within 30 mV | -12.1 mV | | 6.5 mV (largest positive) | transistors, extracted core (`offset`) |
 | supply power | normal operation, tt | at most 18 mW | 15.95 mW | 15.95 mW | | transistors, extracted core (`gain`) |
 | supply power over the corners | normal operation, LO running | | 22.54 mW (ff_hot) | 15.95 mW | 10.76 mW (ff_cold) | transistors, extracted core (`gain`) |
-| self-test word | every corner, and 20 mismatch samples at tt | pass | pass | pass | pass | transistors with the sequencer in Icarus (`selftest`) |
-| gain over the core without inductor and Mp1 (stretch) | tt, equal transconductor current | at least 3 dB | | 15.27 dB | | transistors, extracted core (`conv`) |
+| self-test word | every corner, and 20 mismatch samples at tt, ss_hot and ff_cold | pass | pass | pass | pass | transistors with the sequencer in Icarus (`selftest`) |
+| gain over the core without inductor and Mp1 (stretch) | tt, equal transconductor current | at least 3 dB | | 15.12 dB | | transistors, extracted core (`conv`) |
 | LO swing loop, overshoot of a step recovery | replica load, 20 uA step | at most 20 % | 10.5 % (ss_cold) | 6.7 % | 2.0 % (ss_hot) | schematic (`lobuf`) |
 | bias start-up | 100 us supply ramp | starts | starts | starts | starts | schematic (`startup`) |
 | sequencer bench | 14 cases, 429 checks | no failure | 0 | | | RTL in Icarus (`logic`) |
@@ -92,10 +93,10 @@ drawn mixer core simulated from its capacitance-only extraction with the other b
 | sequencer layout | routed on sky130hd | no violation | 0 | | | stock OpenROAD flow (`flow`) |
 | sequencer slack, setup or hold | 50 MHz, 5 % derate | at least 0 ns | 0.093 ns (fast) | | 0.161 ns (slow) | stock OpenROAD flow (`flow`) |
 
-The worst IIP3 comes with an IM3 slope of 3.02 dB/dB at ss_hot. Where a slope is off 3 by more than 0.5, the
+The worst IIP3 comes with an IM3 slope of 3.01 dB/dB at ss_hot. Where a slope is off 3 by more than 0.5, the
 bench prints the lower of the two single-level figures, so the figure is never optimistic. The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in a transient. The switch-current ratio that our design review asked for (at least 60 mV) is also
-unmet, at 36.8 to 57.6 mV, while the IIP3 rows hold.
+unmet, at 37.4 to 58.2 mV, while the IIP3 rows hold.
 
 ## Supply power
 
@@ -178,12 +179,17 @@ settle for 6 cycles, and strobes the comparator on every second cycle. The word 
 
 A good part sends 1 0 0 1 1 0 1 1 0 0 1 0. `test_sdo` is low before and after the word, so an output
 stuck high or low, a dead clock or a strobe one bit late never reads pass. Pass means that all eight raw
-bits match. The windows sit at fixed offsets below VDD, and the forced drops stay between them at every
-corner and mismatch sample because the switch current is referenced to the load.
+bits match. The windows sit at fixed offsets below VDD. The step 1 and step 2 drops stay between them at
+every corner and mismatch sample because the switch current is referenced to the load. In step 3 the bias
+block raises Mn1's reference by two thirds, so the forced node sits near its floor (1365 to 1545 mV below
+VDD at the strobe over the sign-off corners), and its settled spread over 20 mismatch samples is 16.4 mV
+at ff_cold (sigma).
 
 The test sees faults in the core's bias, the switch-current loop, the bleed and the force paths. With the
 LO buffer held it cannot see the LO path, the RF coupling capacitors or the followers, as the cases below
-show (runs at tt on the schematic, from the design notes).
+show (runs at tt on the schematic, from the design notes, made before the step 3 boost). Since the boost a
+weak Mn1 is seen at tt only below about 40 % of its current, and a Mn1 at half its current still fails at
+the cold corners.
 
 | fault | self-test | gain at 2.44 GHz |
 |---|---|---|

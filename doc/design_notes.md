@@ -146,23 +146,23 @@ by 6 %, so the step 3 drop read 941 to 1233 mV with a sigma of 66.8 mV and the w
 Larger devices were tried first, on a copy of the bias block (`oppoint` at ff_cold, 20 samples). The
 reference diode and its PMOS four times wider (236 uA) gave a sigma of 51.5 mV. The constant-gm loop and
 the mirrors at four times the area gave 48.8 mV, and both together 30.5 mV. The loop devices carry part
-of the spread, and the bias block's own supply-current row (400 uA) leaves no room for more, so a
-larger reference alone cannot reach 25 mV.
+of the spread, and the last variant would already take the bias block from 205 uA to about 380 uA at tt
+(by the mirror ratios) against its own 400 uA row, so a larger reference alone cannot reach 25 mV.
 
 The step 3 level therefore no longer hangs on the mirror. While `bleed_off` is high a switched PMOS leg
 (`XMo1b`, 39 uA at tt) adds two thirds to Mn1's reference. Mn1 then asks for more current than the load
 can pass, and the forced node sits near its floor, where a few percent of current moves it little. A boost
 of one third was not enough (46.8 mV at ff_cold). With two thirds, `oppoint` over 20 samples gives a step 3
-sigma of 3.0 mV at ss_hot and 16.3 mV at ff_cold, and the least window margin of any sample is 129.8 mV
-at ff_hot, in step 1 (extracted core as first drawn). The own rows `window_margin_mismatch`, `drop3_sigma`
+sigma of 2.9 mV at ss_hot and 16.4 mV at ff_cold, and the least window margin of any sample is 129.8 mV
+at ff_hot, in step 1 (CI run). The own rows `window_margin_mismatch`, `drop3_sigma`
 and `selftest_mismatch` hold this at ss_hot, where the step 3 margin is now least, at ff_cold, where the
 drop spreads most, and (window margin only) at ff_hot.
 
 Mn1's gate follows `vbn` through Rbn and Cin, about 110 ns, so at the step 3 strobe (120 ns into the
-step) the boost has not fully arrived. The `selftest` bench at ff_cold reads the step 3 drop at 1238 to
-1420 mV over 20 samples (sigma 42.6 mV), against 1385 to 1458 mV settled, and the word passes in all 20
-samples at ss_hot and ff_cold. Restarted after a cut in step 3, step 1 reads 689 mV at ff_cold, as
-before the boost (694 mV), because the boost leaves with `bleed_off` and the switch-current loop takes up
+step) the boost has not fully arrived. In the CI run the `selftest` bench at ff_cold reads the step 3 drop
+at 1237 to 1421 mV over 20 samples (sigma 42.7 mV), against 1385 to 1459 mV settled, and the word passes
+in all 20 samples at ss_hot and ff_cold. Restarted after a cut in step 3, step 1 reads 689 mV at ff_cold,
+as before the boost (694 mV), because the boost leaves with `bleed_off` and the switch-current loop takes up
 the gate's tail.
 
 ## Supply power over the corners
@@ -311,6 +311,9 @@ about 80 s for a run on the schematic core (476 s for four runs and the half-ste
 two), where each is one instance, but wider fingers raise the gate resistance at the RF input; and a faster
 switch-current loop would shorten the settling.
 
+The step 3 mismatch rows came in later and add 40 self-test runs and 60 operating points, about 11
+CPU-minutes; the CI run at 660bb9b took 178 CPU-minutes, with the self-test bench at 17.5 of them.
+
 ## Drawing the core
 
 The kit's MIM generator clamps a side at 30 um and the KLayout deck refuses sides over 40 um, so Cin (45 um)
@@ -399,11 +402,11 @@ and `gain` at tt on a copy of the schematic with the fault put in (2.44 GHz, 20 
 | Mp1 open | 1408 / 1408 mV | fail, step 1 | 9.4 dB |
 | `force_n` input tied low (planted fault) | | fail (`selftest` row) | |
 
-The table was taken before the step 3 boost, which lifts the fault-free step 3 drop to about 1500 mV at tt
-and leaves the other rows as they are. It also makes the self-test less sharp on a weak Mn1. With Mn1 at half
-its current (the planted fault) step 3 still fails at the cold corners, but it reads 1205 mV at tt, so at tt
-the self-test now sees Mn1 only below about 40 % of its current (step 3) or below the switch current
-(step 1), where it saw 70 % before.
+The table was taken before the step 3 boost and was not rerun, so its step 3 figures are from then (the
+fault-free step 3 drop is now about 1500 mV at tt). The boost makes the self-test less sharp on a weak Mn1.
+With Mn1 at half its current (the planted fault) step 3 still fails at the cold corners, but it reads
+1205 mV at tt. Scaling that drop, at tt the self-test now sees Mn1 only below about 40 % of its current
+(step 3) or below the switch current (step 1), where it saw about 70 % before.
 
 The self-test therefore covers the bias of the core, the switch-current loop, the bleed and the force paths,
 but not the LO path, the RF coupling capacitors or the followers. A step with the LO running, reading the
@@ -417,6 +420,10 @@ high passives. The gain at ff, 1.71 V, 85 C with low passives is now 15.38 dB (1
 block draws 289 uA there (423 uA before), after its CML and follower references went from 100 to 50 uA.
 The LO swing is still 0.975 V at ff, 1.71 V, 85 C with low passives, so it stays in `signoff/pending`. The in-band linearity ratio reads 41 to
 50 mV at the crossings, as at the CI corners. The raw figures are in `doc/crossings.txt`.
+
+After the wiring redraw and the step 3 boost, `make crossings` ran once more. The gain at ff, 1.71 V, 85 C
+with low passives is 15.26 dB, the least window margin 138.5 mV (step 1 at ff, 1.89 V, -40 C), the step 3
+drop 1398 to 1571 mV, and the LO swing at ff, 1.71 V, 85 C with low passives is still 0.975 V.
 
 ## Comparator slow at ss, -40 C with low passives
 
