@@ -334,9 +334,9 @@ Each open one stands in ``signoff/pending`` under the key in its last column.
        window margin spreads from -48.5 to 224 mV, and one of six self-test samples reads a failing
        word. The own ``drop_sigma`` row covers only the step 1 drop at tt.
      - high
-     - Fixed. Four times larger references and loop devices gave 30.5 mV at most within the bias
-       block's current row, so while ``bleed_off`` is high a switched leg adds two thirds to Mn1's
-       reference and the forced node sits near its floor. The self-test now sees a weak Mn1 less sharply
+     - Fixed. Four times larger references and loop devices still gave 30.5 mV and would take the bias
+       block over its own 400 uA row at ss_hot, so while ``bleed_off`` is high a switched leg adds two
+       thirds to Mn1's reference and the forced node sits near its floor. The self-test now sees a weak Mn1 less sharply
        (at tt only below about 40 % of its current), and the planted half-current fault fails at the cold
        corners only (design notes, step 3 drop over mismatch).
      - Own rows ``window_margin_mismatch`` (at least 50 mV in every sample at ss_hot, ff_cold and

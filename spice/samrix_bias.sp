@@ -14,12 +14,13 @@ XMs2 st vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=
 XMs3 st vbm vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds st low in operation
 
 * Mn1 gate reference, 1/83 of Mn1
-XMo1 vbn vpg vdd vdd sky130_fd_pr__pfet_01v8 W=13.5 L=1 nf=3 ad=1.96 as=1.96 pd=15.3 ps=15.3 $ 59 uA, sets Mn1's current and with it the step 3 drop
+XMo1 vbn vpg vdd vdd sky130_fd_pr__pfet_01v8 W=13.5 L=1 nf=3 ad=1.96 as=1.96 pd=15.3 ps=15.3 $ 59 uA, sets Mn1's current
 XMrn vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.4 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4 $ Mn1 replica, same L
 
 * step 3 boost
 * With the bleed off, Mn1's reference gets two thirds more current, so the forced node sits near its floor
-* and not on Mn1's mirror, whose mismatch is 6 % at ff_cold. A part with half of Mn1's current still fails.
+* and not on Mn1's mirror, whose mismatch is 6 % at ff_cold. A part with half of Mn1's current still fails
+* at the cold corners.
 XMo1b vboost vpg vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=1 nf=2 ad=1.31 as=1.31 pd=10.2 ps=10.2 $ 39 uA, two thirds of Mo1
 XMbs vboost bleed_on vbn vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closed only while bleed_off is high
 XMbi1 bleed_on bleed_off vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter

@@ -147,7 +147,8 @@ Larger devices were tried first, on a copy of the bias block (`oppoint` at ff_co
 reference diode and its PMOS four times wider (236 uA) gave a sigma of 51.5 mV. The constant-gm loop and
 the mirrors at four times the area gave 48.8 mV, and both together 30.5 mV. The loop devices carry part
 of the spread, and the last variant would already take the bias block from 205 uA to about 380 uA at tt
-(by the mirror ratios) against its own 400 uA row, so a larger reference alone cannot reach 25 mV.
+and 570 uA at ss_hot (by the mirror ratios) against its own 400 uA row, so a larger reference alone cannot
+reach 25 mV.
 
 The step 3 level therefore no longer hangs on the mirror. While `bleed_off` is high a switched PMOS leg
 (`XMo1b`, 39 uA at tt) adds two thirds to Mn1's reference. Mn1 then asks for more current than the load
@@ -313,6 +314,15 @@ switch-current loop would shorten the settling.
 
 The step 3 mismatch rows came in later and add 40 self-test runs and 60 operating points, about 11
 CPU-minutes; the CI run at 660bb9b took 178 CPU-minutes, with the self-test bench at 17.5 of them.
+
+To see whether the redrawn core (via arrays and straps, more extracted capacitances) slowed the extracted
+benches, `signoff sim signoff/samrix.toml function --corner tt` ran at the same time in two clones, one at
+557f035 (the core before the redraw) and one at fae82c5, while two `iip3_sch` runs of a faults run shared
+the machine. They took 265 and 255 s of user time (270 and 260 s of wall time), so the redraw did not slow
+them. The same bench took 310 s a run in the CI run at 660bb9b with up to eight simulations side by side,
+and 227 s in the run of 123 CPU-minutes. The redraw therefore does not explain why the CI run at 660bb9b
+took 178 CPU-minutes against 122 in an earlier fresh-clone run; the mismatch rows' 11 minutes are the only
+work added since, and the rest is read as load and the machine's speed, which these two runs do not measure.
 
 ## Drawing the core
 
