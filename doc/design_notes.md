@@ -323,6 +323,8 @@ them. The same bench took 310 s a run in the CI run at 660bb9b with up to eight 
 and 227 s in the run of 123 CPU-minutes. The redraw therefore does not explain why the CI run at 660bb9b
 took 178 CPU-minutes against 122 in an earlier fresh-clone run; the mismatch rows' 11 minutes are the only
 work added since, and the rest is read as load and the machine's speed, which these two runs do not measure.
+The CI run at f525dd8, on the same circuits and benches and alone on the machine, took 168 CPU-minutes
+(`function` 294 s a run, the two IIP3 benches 82 minutes), the figure the README gives.
 
 ## Drawing the core
 
