@@ -5,6 +5,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.getcwd())
+from measure.ngspice import run_batch  # noqa: E402
+
 DECK = "bench/iip3.sp"
 POST = "bench/iip3_post.py"
 CORE = "samrix_core"
@@ -81,10 +84,7 @@ def main():
     with open(os.path.join(folder, "iip3_sch.sp"), "w") as handle:
         handle.write(deck)
 
-    with open(os.path.join(folder, "iip3_sch.log"), "w") as log:
-        code = subprocess.call(["ngspice", "-b", "iip3_sch.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "iip3_sch.log")) as handle:
-        bad = [line.strip() for line in handle if FAILURES.search(line)]
+    code, _, bad = run_batch(folder, "iip3_sch", FAILURES)
     if code != 0 or bad:
         fail(f"ngspice iip3_sch.sp failed (exit {code}): {bad[:3]}")
 

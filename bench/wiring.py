@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
-from measure.ngspice import FAILURES  # noqa: E402
+from measure.ngspice import run_batch  # noqa: E402
 
 CORE = "samrix_core"
 DECKS = [("gain", "bench/gain.sp", "bench/gain_post.py"), ("oppoint", "bench/oppoint.sp", None)]
@@ -56,12 +56,8 @@ def path_of(pins, model, params):
     else:
         return []
     # drain and source only (resistor: both ends); the body stays on its rail
-    ends = pins[:2] if model.startswith("sky130_fd_pr__res") else [pins[0], pins[2]]
-    found = []
-    for index, net in zip((0, 1) if model.startswith("sky130_fd_pr__res") else (0, 2), ends):
-        if net in nets:
-            found.append((index, nets[net], net))
-    return found
+    ends = (0, 1) if model.startswith("sky130_fd_pr__res") else (0, 2)
+    return [(index, nets[pins[index]], pins[index]) for index in ends if pins[index] in nets]
 
 
 def with_wiring(netlist):
@@ -71,7 +67,7 @@ def with_wiring(netlist):
     if not match:
         fail(f"no {CORE} subcircuit in the configured netlist")
     lines = match.group(2).split("\n")
-    added, seen = [], {name: 0 for name in PATHS}
+    added, seen, net_of = [], {name: 0 for name in PATHS}, {}
     loads = 0
     for k, line in enumerate(lines):
         parsed = device(line) if line.startswith("X") else None
@@ -88,13 +84,13 @@ def with_wiring(netlist):
                 node = f"{net}_w_{path}"
             pins[index] = node
             seen[path] += 1
+            net_of[path] = net
         lines[k] = " ".join([name] + pins + [model] + [f"{key}={value}" for key, value in params.items()])
     for path, count in seen.items():
         if count == 0:
             fail(f"no device found on the {path} path")
         if path != "load_vdd":
-            net = {"mn1_source": "vss", "mp1_source": "vdd", "mn1_drain": "gmd", "mp1_drain": "gmd", "cs": "cs"}[path]
-            added.append(f"Rw_{path} {net}_w_{path} {net} {PATHS[path]}")
+            added.append(f"Rw_{path} {net_of[path]}_w_{path} {net_of[path]} {PATHS[path]}")
     if loads != 2:
         fail(f"expected two load segments at vdd, found {loads}")
     body = "\n".join(lines + ["* wiring resistance, by hand"] + added + [""])
@@ -107,12 +103,7 @@ def run(folder, header, root, name, deck, post):
     text = f"{title}\n.include {header}\n.include cells_wiring.spice\n" + body.replace("$ROOT", root)
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        code = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as handle:
-        log = handle.read().splitlines()
-    bad = [line.strip() for line in log if FAILURES.search(line)]
+    code, log, bad = run_batch(folder, name)
     if code != 0 or bad:
         fail(f"ngspice {name}.sp failed (exit {code}): {bad[:3]}")
     printed = log
