@@ -241,9 +241,9 @@ Review of the first landing
        run with the LO muted (the held buffer makes the word independent of it), with one LO-running run
        at ff_cold, and the function and noise benches take coarser steps where a check showed the
        figure holds (design notes, CI CPU time). Open: the README's CI run, alone on the machine, took
-       168 CPU-minutes, of which the two IIP3 benches take 82 and the self-test bench 14.9 (40 of its
-       65 runs are the mismatch rows at ss_hot and ff_cold); the overrun is listed in
-       ``signoff/pending``.
+       179 CPU-minutes (168 in the run before on the same benches), of which the two IIP3 benches take 87
+       and the self-test bench 15.3 (40 of its 65 runs are the mismatch rows at ss_hot and ff_cold);
+       the overrun is listed in ``signoff/pending``.
      - ``selftest_lo`` (row ``selftest_lo_running``); CPU table in the README from the CI run.
 
 Review of the switch-current loop

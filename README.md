@@ -33,11 +33,11 @@ where mismatch moves it little. The mixer core is drawn in Magic, wired for its 
 ## Results
 
 The figures below come from one CI run on this machine (8 cores): `.ci/run` in a fresh clone with an empty
-HOME at commit f525dd8, alone on the machine, which ran pytest (177 passed), then `signoff run` on
+HOME at commit e138e7c, alone on the machine, which ran pytest (180 passed), then `signoff run` on
 `signoff/core.toml` (SIGNOFF PASS) and on `signoff/samrix.toml` (SIGNOFF OPEN, exit 0), each with its planted
-faults. Every figure is the same as in the CI run at 660bb9b; the commits between change comments,
-documents and a fault patch's context only, and the records, plots and crossing printout were made on the
-same circuits. The mixer core is simulated from its capacitance-only extraction in
+faults. Every figure is the same as in the CI runs at 660bb9b and f525dd8; the commits between change
+comments, documents, a fault patch's context and the benches' ngspice call only, and the records, plots and
+crossing printout were made on the same circuits. The mixer core is simulated from its capacitance-only extraction in
 every row except the binding IIP3 row, which keeps the schematic core, and the other blocks are schematics
 with estimated wire loads. The model row compares the model, with parameters from that corner's block
 simulations, against the same bench's own transistor transients. The corners are tt (1.80 V, 27 C), ss_hot
@@ -125,32 +125,34 @@ passives, now decides in 3.26 ns there with larger hold capacitors. One miss sta
 
 ### CPU time
 
-The CI run took 1409 s of wall time (23.5 minutes) and 9948 s of user and 147 s of system time (168
-CPU-minutes) with up to 8 simulations side by side, alone on this machine (8 cores). That is above the
-budget of 150 CPU-minutes, and the overrun is listed in `signoff/pending`. The two IIP3 benches take 82 of
-the 168 minutes, and the design notes (CI CPU time) say why their length stays. The self-test bench takes
-14.9 minutes, because the mismatch rows at ss_hot and ff_cold add 40 runs. This machine is slower than the
-one of the run of 123 CPU-minutes in the design notes (`function` took 294 s a run here against 227 s
-there); the redrawn core is not the cause (design notes, CI CPU time). On a 2-core machine at this speed the
-run is about 85 minutes, within CI's 120. The table sums the wall time of each run (its first file to its
-last) in that CI run; each is one ngspice thread except where named.
+The CI run took 1470 s of wall time (24.5 minutes) and 10 574 s of user and 153 s of system time (179
+CPU-minutes) with up to 8 simulations side by side, alone on this machine (8 cores). The run before it, at
+f525dd8 with the same benches, took 168 CPU-minutes, so the machine's speed moves the figure by several
+per cent from run to run. Both are above the budget of 150 CPU-minutes, and the overrun is listed in
+`signoff/pending`. The two IIP3 benches take 87 of the 179 minutes, and the design notes (CI CPU time) say
+why their length stays. The self-test bench takes 15.3 minutes, because the mismatch rows at ss_hot and
+ff_cold add 40 runs. This machine is slower than the one of the run of 123 CPU-minutes in the design notes
+(`function` took 326 s a run here against 227 s there); the redrawn core is not the cause (design notes, CI
+CPU time). On a 2-core machine at this speed the run is about 90 minutes, within CI's 120. The table sums
+the wall time of each run (its first file to its last) in that CI run; each is one ngspice thread except
+where named.
 
 | bench | runs | minutes | seconds per run |
 |---|---|---|---|
-| `iip3` (extracted core) | 5 | 44.2 | 531 |
-| `iip3_sch` (schematic core, with the step check) | 5 | 37.6 | 451 |
-| `function` | 5 | 24.5 | 294 |
-| `selftest` (LO muted) | 65 (5 corners, 20 samples at tt, ss_hot and ff_cold) | 14.9 | 14 |
-| `model` (two ngspice runs at a time) | 5 | 10.7 | 129 |
-| `gain` | 16 | 9.8 | 37 |
-| `offset` | 20 | 7.4 | 22 |
-| `noise` | 5 | 5.1 | 62 |
-| `selftest_lo` (LO running) | 1 | 2.9 | 171 |
-| `conv` | 1 | 2.0 | 118 |
-| `flow` (OpenROAD, two threads) | 1 | 2.0 | 118 |
-| `oppoint` | 85 (5 corners, 20 samples at tt, ss_hot, ff_cold and ff_hot) | 2.0 | 1 |
-| `restart` (LO muted) | 5 | 1.6 | 20 |
-| `selftest` under the planted `force_n` fault | 5 | 0.8 | 9 |
+| `iip3` (extracted core) | 5 | 45.6 | 548 |
+| `iip3_sch` (schematic core, with the step check) | 5 | 41.2 | 494 |
+| `function` | 5 | 27.1 | 326 |
+| `selftest` (LO muted) | 65 (5 corners, 20 samples at tt, ss_hot and ff_cold) | 15.3 | 14 |
+| `model` (two ngspice runs at a time) | 5 | 11.6 | 140 |
+| `gain` | 16 | 9.4 | 35 |
+| `offset` | 20 | 8.5 | 25 |
+| `noise` | 5 | 5.2 | 62 |
+| `selftest_lo` (LO running) | 1 | 3.2 | 194 |
+| `restart` (LO muted) | 5 | 2.3 | 27 |
+| `oppoint` | 85 (5 corners, 20 samples at tt, ss_hot, ff_cold and ff_hot) | 2.1 | 2 |
+| `conv` | 1 | 2.0 | 119 |
+| `flow` (OpenROAD, two threads) | 1 | 1.9 | 111 |
+| `selftest` under the planted `force_n` fault | 5 | 0.6 | 8 |
 | `lobuf`, `comp`, `isw`, `ifbw`, `startup`, the other two faults | 31 | 1.9 | |
 | `logic`, `reset`, `signoff/core.toml` and pytest | | under 1 | |
 

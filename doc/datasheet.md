@@ -66,7 +66,7 @@ corner moves the load drop, so each slow and fast MOS corner takes the poly corn
 ## Electrical characteristics
 
 Every figure below is from the CI run that the README names (`signoff run signoff/samrix.toml`, commit
-f525dd8, with the same figures as the run at 660bb9b), over the five corners and, where the row asks, 20 mismatch samples, except the model's noise
+e138e7c, with the same figures as the runs at 660bb9b and f525dd8), over the five corners and, where the row asks, 20 mismatch samples, except the model's noise
 figure, which comes from `make records` on the same sources. The supply power over the corners is what the
 same run's `gain` bench printed at 2.44 GHz. "Extracted core" means the
 drawn mixer core simulated from its capacitance-only extraction with the other blocks as schematics.

@@ -324,7 +324,8 @@ and 227 s in the run of 123 CPU-minutes. The redraw therefore does not explain w
 took 178 CPU-minutes against 122 in an earlier fresh-clone run; the mismatch rows' 11 minutes are the only
 work added since, and the rest is read as load and the machine's speed, which these two runs do not measure.
 The CI run at f525dd8, on the same circuits and benches and alone on the machine, took 168 CPU-minutes
-(`function` 294 s a run, the two IIP3 benches 82 minutes), the figure the README gives.
+(`function` 294 s a run, the two IIP3 benches 82 minutes), and the run at e138e7c, with the same benches
+and figures, 179 (`function` 326 s a run, the IIP3 benches 87 minutes); the README gives the later run.
 
 ## Drawing the core
 
