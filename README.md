@@ -1,7 +1,7 @@
 # Samrix
 
 Samrix is a 2.4 GHz single-balanced active downconversion mixer IP in SKY130 for an FMCW radar receiver.
-It converts 2.40 to 2.48 GHz at a high-impedance RF pin to a 10 MHz differential IF that drives the next
+It converts 2.40 to 2.48 GHz at its RF pin to a 10 MHz differential IF that drives the next
 stage's 2 pF sampling capacitors. The transconductor is an NMOS common-source device with an AC-coupled
 PMOS stacked on it, which bleeds part of the current away from the switches and adds its own gm. A lumped
 10 nH inductor (Q 8) between the transconductor drain (`gmd`) and the switches' common source (`cs`)

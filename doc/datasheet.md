@@ -1,8 +1,8 @@
 # Samrix datasheet
 
 Samrix is a single-balanced active downconversion mixer for a 2.4 GHz FMCW radar receiver in SKY130.
-It takes 2.40 to 2.48 GHz at a high-impedance RF pin, driven from 50 ohm, and delivers a 10 MHz
-differential IF into the 2 pF sampling capacitors of the next stage. An NMOS common-source transconductor
+It takes 2.40 to 2.48 GHz at its RF pin and delivers a 10 MHz differential IF into the 2 pF sampling
+capacitors of the next stage. An NMOS common-source transconductor
 carries an AC-coupled PMOS that bleeds part of its current away from the switches and adds its own gm. A
 10 nH inductor (Q 8) between the transconductor's drain (`gmd`) and the switches' common source (`cs`)
 tunes out the capacitance there, so more of the RF current reaches the switches. A loop on the loads'
@@ -33,7 +33,7 @@ sequencer check the core with the LO held static and send a 12-bit pass/fail wor
 
 | pin | direction | function |
 |---|---|---|
-| `rf` | in | RF input, 2.40 to 2.48 GHz, from a 50 ohm source; DC-blocked on chip |
+| `rf` | in | RF input, 2.40 to 2.48 GHz, DC-blocked on chip; not matched and mostly capacitive (Cin and Cc to the gates of Mn1 and Mp1), so it loads a 50 ohm source; gain is given at the pin voltage |
 | `lop`, `lon` | in | differential LO, 600 mV peak-to-peak around VDD - 0.45 V |
 | `ifp`, `ifn` | out | differential IF from the source followers, for 2 pF per pin |
 | `test_en` | in | self-test enable; low holds the sequencer in reset and the mixer in normal mode |
@@ -240,5 +240,7 @@ the cold corners.
   least 1.07 V at the crossings outside them (`make crossings`).
 - `vwin_hi` and `vwin_lo` must track VDD (VDD - 0.25 V and VDD - 0.99 V) and may come through 1 kohm.
   They drive only the selector's transmission gates, which draw no DC current.
-- Each IF pin is specified into 2 pF. The followers' output sits about 0.8 V below the load nodes.
+- Each IF pin is specified into 2 pF. The IF pins sit one follower gate-source voltage below the load
+  nodes, whose common mode the switch-current loop holds at 23/30 of VDD. None of the project's benches
+  prints the IF pins' DC level.
 - `test_en` low puts the mixer in normal mode, with every forcing output of the sequencer low.
