@@ -44,6 +44,11 @@ sequencer check the core with the LO held static and send a 12-bit pass/fail wor
 
 The inductor joins `gmd` and `cs`, which the drawn core brings out for it (see the integration notes).
 
+With the LO running and a 5 mV source behind 50 ohm, the `gain` bench reads 2.72 to 2.94 mV at `rf` over
+the sign-off corners at 2.40, 2.44 and 2.48 GHz (CI run at f7b636d), so the pin carries 0.54 to 0.59 of
+the source's EMF, and the gain from the EMF is 4.6 to 5.3 dB below the gain from the pin that the
+electrical characteristics give.
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
