@@ -139,13 +139,13 @@ listed in `signoff/pending`. The two IIP3 benches take 78 of the 171 minutes, an
 time) say why their length stays. The self-test bench takes 14.0 minutes, because the mismatch rows at
 ss_hot and ff_cold add 40 runs. `lobuf` now runs the whole mixer for 150 ns (about 1 minute a corner,
 against 7 s for the stand-alone buffer before), and `loopgain` adds 7 s a corner. On a 2-core machine at
-this speed the run is about 86 minutes, within CI's 120. A CI run at f7b636d, on the same circuits with the same
-figures and alone on a later machine of this kind (8 cores), took 3622 s of wall time and 26 402 s of user
-and 273 s of system time (445 CPU-minutes). The seven benches timed in it (`iip3`, `iip3_sch`, `gain`, `offset`, `noise`,
-`model` and `lobuf`) took 2.2 to 3.4 times their time a run in the table below (`iip3` 1233 s, `gain`
-123 s). At that speed a 2-core machine would need about 3.7 hours, beyond
-CI's 120 minutes. The table sums the wall time of each run (its
-first file to its last) in that CI run; each is one ngspice thread except where named.
+this speed the run is about 86 minutes, within CI's 120. A CI run at f7b636d, on the same circuits with
+the same figures and alone on a later machine of this kind (8 cores), took 3622 s of wall time and 26 402 s
+of user and 273 s of system time (445 CPU-minutes). The seven benches timed in it (`iip3`, `iip3_sch`,
+`gain`, `offset`, `noise`, `model` and `lobuf`) took 2.2 to 3.4 times their time a run in the table below
+(`iip3` 1233 s, `gain` 123 s). At that speed a 2-core machine would need about 3.7 hours, beyond CI's 120
+minutes. The table sums the wall time of each run (its first file to its last) in the CI run at 1ec76f0;
+each is one ngspice thread except where named.
 
 | bench | runs | minutes | seconds per run |
 |---|---|---|---|
